@@ -1,0 +1,105 @@
+# REQUAL build: netlists, devices, layouts, extraction, views, sign-off.
+# Everything is written under build/; `make update` copies the built
+# views that are committed (LEF) into lef/.
+
+SHELL := /bin/bash
+.SUFFIXES:
+.DELETE_ON_ERROR:
+.SECONDEXPANSION:
+
+CELLS ?= $(notdir $(wildcard cells/*))
+CONFIG := signoff/requal.toml
+TOOLS := tclsh magic klayout xschem ngspice netgen signoff
+
+KIT = $(PDK_ROOT)/ihp-sg13g2
+MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM = xschem -n -s -q -x --rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LEFS = $(CELLS:%=build/lef/%.lef)
+DEVICES = build/gds/dev/devices.done
+
+.PHONY: all check netlists devices layouts extract views signoff test update datasheets clean
+
+all: signoff
+
+# environment and inputs
+check:
+	@if [ -z "$(PDK_ROOT)" ]; then echo "make: PDK_ROOT is not set (it must name the folder that holds ihp-sg13g2)"; exit 1; fi
+	@if [ ! -d "$(KIT)/libs.tech" ]; then echo "make: no ihp-sg13g2 kit under PDK_ROOT ($(KIT))"; exit 1; fi
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "make: the tool '$$tool' is not on PATH"; exit 1; }; \
+	done
+	@for cell in $(CELLS); do \
+	  for file in cells/$$cell/$$cell.sch cells/$$cell/$$cell.sym cells/$$cell/$$cell.tcl; do \
+	    [ -f $$file ] || { echo "make: no cell '$$cell' ($$file is missing)"; exit 1; }; \
+	  done; \
+	done
+
+netlists: $(NETLISTS)
+devices: $(DEVICES)
+layouts: $(LAYOUTS)
+extract: $(EXTRACTED)
+views: $(LEFS)
+
+# schematic netlists, exported by xschem
+build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym | check
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	@rm -f $@
+	$(XSCHEM) -o $(@D) -N $*.spice.part $< > build/netlist/$*.log 2>&1 || { cat build/netlist/$*.log; exit 1; }
+	@if grep -q "IS MISSING" $@.part; then grep "IS MISSING" $@.part; rm -f $@.part; exit 1; fi
+	@mv $@.part $@
+
+# kit PCell devices, drawn by KLayout
+$(DEVICES): tech/devices.txt tech/devices.py | check
+	@mkdir -p $(@D)
+	@rm -f $@
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r tech/devices.py \
+		-rd list=tech/devices.txt -rd out=$(@D)
+	@touch $@
+
+# layouts: Magic scripts on the row template
+build/gds/%.gds: cells/$$*/$$*.tcl tech/template.tcl $(DEVICES) | check
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "magic: $<"
+	@if ! $(MAGIC) $< < /dev/null > build/gds/$*.log 2>&1 || [ ! -f $@ ] || grep -q "Error" build/gds/$*.log; then \
+	  cat build/gds/$*.log; rm -f $@ $@.part; echo "make: the layout script of $* failed"; exit 1; fi
+
+# netlists with parasitics, by the sign-off's own extraction
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice | check
+	signoff extract $(CONFIG) $*
+
+# LEF abstracts; the directions of each cell's pins other than the rails
+PINS_requal_bias = VBN=output
+
+build/lef/%.lef: build/gds/%.gds tech/lef.tcl tech/template.tcl | check
+	@mkdir -p $(@D)
+	$(MAGIC) tech/lef.tcl $* $< $@ $(PINS_$*) < /dev/null > build/lef/$*.log 2>&1 || { cat build/lef/$*.log; exit 1; }
+	@[ -f $@ ] || { cat build/lef/$*.log; echo "make: no LEF written for $*"; exit 1; }
+
+signoff: $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LEFS)
+	signoff run $(CONFIG)
+
+# our own tests, then the sign-off
+test: | check
+	tclsh tests/all.tcl
+	$(MAKE) signoff
+
+# committed copies of the built views
+update: $(LEFS)
+	cp $(LEFS) lef/
+
+# datasheets from the last sign-off run
+datasheets:
+	@for cell in $(CELLS); do \
+	  [ -f doc/cells/$$cell.rst.in ] || continue; \
+	  tclsh char/datasheet.tcl $$cell build/signoff/requal/spec/values.csv \
+	    doc/cells/$$cell.rst.in doc/cells/$$cell.rst || exit 1; \
+	done
+
+clean:
+	rm -rf build

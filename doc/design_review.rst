@@ -1,0 +1,145 @@
+Design review findings
+======================
+
+Two reviews of the plan raised the cases below. The first looked at ordinary
+operation, limits and budgets, with small schematic-level ngspice decks. The
+second read the plan and the specification for cases that a row could pass
+while the circuit fails; its cases were then run here on the bias cell where
+they apply. This table keeps each finding that held, what was done about it,
+and which test or run covers it now. "Later" means that the part is not built yet; such items
+stand in signoff/pending under a ``plan:`` key.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A single pair driven at L0 puts its tail NMOS at VCC - VBE, 1.38 V to
+       1.80 V over the corners, above the 1.32 V of an lv device, and the
+       extra VDS raises the mirror current by about 30%.
+     - high
+     - An rppd degeneration resistor of about 300 ohm between the common
+       emitter and the tail drain of every pair driven at L0.
+     - Later: rows buffer_vds and buffer_supply at every supply and
+       temperature end, and the fault that removes the resistor.
+   * - 2
+     - A tail reference taken from (VCC - VGS)/R spreads by about 25% and
+       starves the divider at the slow corner.
+     - high
+     - requal_bias is a current-mode bandgap: each branch carries
+       V_BG/R_C, so the tail current moves only with the rppd sheet
+       resistance, and the swing I*R_L follows resistor ratios.
+     - Now: bias_unit_current, 435 uA to 558 uA over three corners, two
+       supplies and two temperatures, on the extracted layout.
+   * - 3
+     - The swing while toggling at 50 GHz falls below 250 mV at ss.
+     - high
+     - Swing rows are taken settled; the amplitude at speed belongs to the
+       rate row (at least 150 mV), and the latch loop is held to about 8 fF
+       a node.
+     - Later: latch, buffer and divider swing rows, div2_rate, and the first
+       latch extraction in the template notes.
+   * - 4
+     - One buffer on I and none on Q moves the phase of Q to 85 degrees.
+     - medium
+     - Equal loads on all four divider outputs in every phase bench and in
+       the routed block; mirror-symmetric latches.
+     - Later: div2_phase_order and the fault that exchanges I and Q.
+   * - 5
+     - A divider with slow clock edges divides by one.
+     - medium
+     - A limiting clock stage at the divider input, and a CK max_transition
+       in Liberty.
+     - Later: div2_slow_edges and the fault that removes the stage.
+   * - 6
+     - A switched emitter follower resets to VCC - VBE, which saturates a
+       tree driven at L0, and an L1 output has no legal sink.
+     - high
+     - Release 2 starts with its own level plan and review.
+     - Later: a bench that runs the tree and the reset switch together.
+   * - 7
+     - The sign-off's energy item may not serve a CML cell, whose dynamic
+       energy is close to zero.
+     - medium
+     - The characteriser writes what it measures; if the item fails for this
+       reason it is listed with a 'tool:' reason and an own energy check
+       stands in.
+     - Later: the first characterised cell.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A bias that never starts still passes bias_startup, because VBN
+       settles quickly to its stuck value. This held for the first bandgap
+       simulated here: without a start-up pull-down, the amplifier's input
+       pair runs out of common-mode range at low current, and at -40 C the
+       cell stayed at 161 uA (ss) to 284 uA (tt) a unit while settle_us read
+       about 1 us.
+     - high
+     - A start-up that holds PG low until Q1 conducts, and an own row on the
+       unit current at the end of the start-up run (400 uA to 600 uA).
+     - Now: bias_startup_current, and the fault bias_no_startup, which the
+       sign-off catches at ss, -40 C.
+   * - 2
+     - The divider's rate row can pass from an ideal clock with open
+       outputs, and no row checks the buffer's amplitude at 50 GHz.
+     - high
+     - div2_fmax will drive CK from an extracted requal_buf_2 and load every
+       output with one, for the rate and the phase.
+     - Later: listed as plan:case:div2_driven_by_buffer.
+   * - 3
+     - The rail budget averages the current, while one static 2 mA branch
+       near one end of a strap interval puts 1.6 mA on a 1.2 um rail.
+     - medium
+     - Rails sized for the worst static branch at its place, and a check of
+       each rail segment in the routed block.
+     - Later: listed as plan:case:rail_segments. The bias cell draws at most
+       0.21 mA.
+   * - 4
+     - No row checks VCE in the bias cell, whose natural circuits put more
+       than 1.4 V across an HBT.
+     - high
+     - The HBTs of requal_bias are diode-connected, and the start-up's
+       sensing HBT sits under an hv NMOS cascode. An own row takes the
+       highest VCE of every npn13G2 over the whole power-up run.
+     - Now: bias_vce, at most 0.81 V.
+   * - 5
+     - Tail NMOS see more than 1.32 V while the bias is still off during
+       power-up.
+     - high
+     - VBN must rise with VCC: the bias settles 0.74 us to 0.94 us after
+       the start of a 1 us ramp. The buffer, latch and divider benches will
+       also take tail VDS through the ramp.
+     - Now: bias_startup_tail_vds, a 2 mA tail under a degenerated HBT with
+       its base at VCC, at most 1.14 V. Later: plan:case:tail_vds_powerup.
+   * - 6
+     - Two bias cells on one VBN can block each other's start-up if the
+       start-up senses VBN, leaving every tail at half current.
+     - medium
+     - The start-up of requal_bias senses its own Q1 current, never VBN.
+     - Now: bias_shared, two cells on one VBN with the second powered 2 us
+       later, row bias_shared_unit_current.
+
+The figures above come from ``signoff run signoff/requal.toml`` on the
+extracted layout of requal_bias (spec and faults checks). Of the stuck
+currents of case 1, 161 uA comes from the sign-off's run of the fault
+bias_no_startup, and 284 uA from benches/bias_startup.sp run in ngspice on
+the schematic without N4 at tt, -40 C.

@@ -1,0 +1,71 @@
+Row template
+============
+
+Every REQUAL cell is drawn on one template, so that cells abut in rows,
+flipped rows share a rail, and OpenROAD can place them on one site. The
+numbers live in tech/template.tcl, which every layout script sources, and in
+tech/requal_site.lef. A change of height is one edit there and a re-run of
+the layout scripts.
+
++----------------------+------------------------------------------------------+
+| item                 | value                                                |
++======================+======================================================+
+| site                 | ``requal_site``, 0.48 um wide (the Metal2 pitch),    |
+|                      | 25.2 um high, CLASS CORE                             |
++----------------------+------------------------------------------------------+
+| cell width           | a whole number of sites                              |
++----------------------+------------------------------------------------------+
+| VCC rail             | Metal1 along the top edge, 1.2 um inside the cell    |
++----------------------+------------------------------------------------------+
+| VEE rail             | Metal1 along the bottom edge, 1.2 um inside the cell |
++----------------------+------------------------------------------------------+
+| bias rail VBN        | Metal3, 0.6 um wide, centred 3.0 um above the bottom |
+|                      | edge, across the whole width                         |
++----------------------+------------------------------------------------------+
+| substrate ties       | a ptap strip under the VEE rail (Activ 0.3 um to     |
+|                      | 0.9 um above the bottom edge), running to both side  |
+|                      | edges; its contacts stay 0.36 um inside each edge    |
++----------------------+------------------------------------------------------+
+| signal pins          | Metal2, on the 0.48 um grid, away from the side      |
+|                      | edges                                                |
++----------------------+------------------------------------------------------+
+| internal wiring      | Metal1 and Metal2; Metal3 only for the bias rail;    |
+|                      | Metal4 and above stay free                           |
++----------------------+------------------------------------------------------+
+| rows                 | flipped every other row, sharing VCC or VEE          |
++----------------------+------------------------------------------------------+
+
+Devices
+-------
+
+The kit's devices are drawn by its KLayout PCells. tech/devices.py reads
+tech/devices.txt, one device a line, and writes one GDS file a device under
+build/gds/dev/. A layout script reads them into Magic after
+``gds readonly true``, so the GDS that Magic writes keeps the PCells' layers
+as they are (the EXTBlock of rppd among them). The script then places the
+devices and draws the wiring, the wells, the ties and the pins with the
+helpers of tech/template.tcl.
+
+A few rules of the kit shape every cell:
+
+* An n-well of a PMOS at VCC may run up to the top edge, because the cell
+  above shares VCC. Any other well keeps 1.8 um from that edge (NW.b1).
+* Thick-oxide regions of neighbouring hv devices either overlap or keep
+  0.86 um apart (TGO.e), so hv devices are placed in groups.
+* Magic draws contact cuts up to the edge of a contact area, so ties are
+  drawn with their contact area 0.1 um inside the diffusion and with Metal1
+  over the whole tie.
+
+What is provisional
+-------------------
+
+The height of 25.2 um is a first estimate. A latch needs a tail tier, two
+HBT tiers, an rppd load tier and the rails, about 23.6 um in all. The first
+latch layout, extracted at ss, 125 C and 2.375 V, confirms the height or
+changes it once, and the reason will be recorded here. Until then, every
+layout script is written against tech/template.tcl and will be run again
+after such a change.
+
+requal_bias is drawn in four tiers (HBTs, resistors, hv NMOS, PMOS) and
+fits the height with about 0.3 um to spare between tiers; it does not yet
+test the height for a latch.

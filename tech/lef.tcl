@@ -1,0 +1,281 @@
+# LEF abstract of a REQUAL row cell, written by Magic from the cell's GDS.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+#       tech/lef.tcl CELL GDS OUTLEF ?PIN=DIRECTION ...?
+#
+# The cell gets the row properties and its pins' class and use, and Magic's
+# `lef write` puts all metal of each port net on the pin and every other
+# metal under OBS. The text is checked against the prBoundary and the row
+# template before it is renamed to OUTLEF, so OUTLEF is complete or absent.
+
+namespace eval lef {
+    variable script [info script]
+    variable part ""
+    variable site requal_site
+
+    # directions accepted after OUTLEF, as Magic port classes
+    variable classes {input input output output inout bidirectional}
+
+    # VBN is a bias voltage but is routed from cell to cell as an ordinary
+    # net. USE ANALOG says so, and the OpenROAD routers handle an ANALOG
+    # pin as they handle a signal pin. It is an input of every cell but
+    # the bias cell, which gives VBN=output.
+    variable rails {
+        VCC {bidirectional power}
+        VEE {bidirectional ground}
+        VBN {input analog}
+    }
+}
+
+proc lef::fail {message} {
+    variable part
+    if {$part ne ""} {
+        catch {file delete -force $part}
+    }
+    puts stderr "lef.tcl: $message"
+    exit 1
+}
+
+# Magic's argv holds its own options too; ours follow the script name.
+proc lef::arguments {} {
+    global argv
+    variable script
+    set position [lsearch -exact $argv $script]
+    if {$position < 0} {
+        fail "cannot find '$script' among Magic's arguments"
+    }
+    return [lrange $argv [expr {$position + 1}] end]
+}
+
+proc lef::check_gds {path} {
+    if {![file exists $path]} {
+        fail "GDS '$path' does not exist"
+    }
+    if {![file isfile $path]} {
+        fail "GDS '$path' is not a regular file"
+    }
+    if {![file readable $path]} {
+        fail "GDS '$path' is not readable"
+    }
+    set channel [open $path rb]
+    set head [read $channel 4]
+    close $channel
+    if {$head ne "\x00\x06\x00\x02"} {
+        fail "'$path' is not a GDS stream (it does not start with a HEADER record)"
+    }
+}
+
+# FIXED_BBOX in um, which Magic sets from the prBoundary (189/4)
+proc lef::boundary {cell gds} {
+    if {[catch {property FIXED_BBOX} values] || [llength $values] != 4} {
+        fail "$cell in '$gds' has no prBoundary (189/4)"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            fail "$cell: unreadable FIXED_BBOX '$values'"
+        }
+    }
+    return $values
+}
+
+proc lef::check_size {cell x1 y1 x2 y2} {
+    set site_width $requal::site_width
+    set row_height $requal::height
+    if {abs($x1) > 0.0005 || abs($y1) > 0.0005} {
+        fail "$cell: prBoundary starts at $x1 $y1, not at 0 0"
+    }
+
+    set width [expr {$x2 - $x1}]
+    set sites [expr {round($width / $site_width)}]
+    if {$sites < 1 || abs($width - $sites * $site_width) > 0.001} {
+        fail "$cell: width $width um is not a whole number of $site_width um sites"
+    }
+
+    # exactly, on the 1 nm database grid
+    set height [expr {$y2 - $y1}]
+    if {abs($height - $row_height) > 0.0005} {
+        fail "$cell: height $height um is not the row height $row_height um"
+    }
+}
+
+proc lef::port_names {} {
+    set names {}
+    set last [port last]
+    for {set index [port first]} {$index >= 0 && $index <= $last} {incr index} {
+        if {![catch {port $index name} name] && $name ne ""} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# A GDS keeps no port class or use, so the rails get theirs from the
+# template's conventions and the signal pins from the command line.
+proc lef::set_ports {cell names directions} {
+    variable classes
+    variable rails
+    foreach rail [dict keys $rails] {
+        if {$rail ni $names} {
+            fail "$cell has no $rail port"
+        }
+    }
+
+    set given {}
+    foreach pair $directions {
+        if {![regexp {^([^=]+)=(.*)$} $pair -> name direction]} {
+            fail "'$pair' is not PIN=DIRECTION"
+        }
+        if {![dict exists $classes $direction]} {
+            fail "pin $name: direction '$direction' is not one of [join [dict keys $classes] {, }]"
+        }
+        if {$name ni $names} {
+            fail "$cell has no port $name"
+        }
+        if {$name in {VCC VEE}} {
+            fail "$name is a supply rail, whose direction is fixed"
+        }
+        dict set given $name [dict get $classes $direction]
+    }
+
+    foreach name $names {
+        if {[dict exists $rails $name]} {
+            lassign [dict get $rails $name] class use
+            if {[dict exists $given $name]} {
+                set class [dict get $given $name]
+            }
+        } elseif {[dict exists $given $name]} {
+            set class [dict get $given $name]
+            set use signal
+        } else {
+            fail "$cell: pin $name has no direction (give $name=input, output or inout after OUTLEF)"
+        }
+        port $name class $class
+        port $name use $use
+    }
+}
+
+proc lef::check_text {cell text names width height} {
+    variable site
+    foreach {pattern statement} [list \
+        {\n  CLASS CORE ;\n}             "CLASS CORE" \
+        "\n  SITE $site ;\n"            "SITE $site" \
+        {\n  SYMMETRY X Y ;\n}           "SYMMETRY X Y" \
+        {\n  ORIGIN 0\.000 0\.000 ;\n}   "ORIGIN 0 0" \
+    ] {
+        if {![regexp $pattern $text]} {
+            fail "$cell: LEF lacks $statement"
+        }
+    }
+
+    if {![regexp {\n  SIZE (\S+) BY (\S+) ;\n} $text -> size_x size_y]
+            || ![string is double -strict $size_x]
+            || ![string is double -strict $size_y]} {
+        fail "$cell: LEF has no readable SIZE"
+    }
+    if {abs($size_x - $width) > 0.0005 || abs($size_y - $height) > 0.0005} {
+        fail "$cell: LEF SIZE $size_x BY $size_y disagrees with the prBoundary, $width by $height um"
+    }
+
+    # Count each pin's shapes on metal. A port label on another layer
+    # (GatPoly) still gets its shape written on that layer.
+    set shapes {}
+    set pin ""
+    foreach line [split $text \n] {
+        if {[regexp {^  PIN (\S+)$} $line -> pin]} {
+            dict set shapes $pin 0
+            set metal 0
+        } elseif {$pin eq ""} {
+            continue
+        } elseif {$line eq "  END $pin"} {
+            set pin ""
+        } elseif {[regexp {^\s+LAYER (\S+) ;} $line -> layer]} {
+            set metal [regexp {^(Metal[1-5]|TopMetal[12])$} $layer]
+        } elseif {$metal && [regexp {^\s+(RECT|POLYGON) } $line]} {
+            dict incr shapes $pin
+        }
+    }
+    foreach name $names {
+        if {![dict exists $shapes $name]} {
+            fail "$cell: LEF has no PIN $name"
+        }
+        if {[dict get $shapes $name] == 0} {
+            fail "$cell: port $name has no metal"
+        }
+    }
+}
+
+proc lef::main {} {
+    variable part
+    variable site
+    set arguments [arguments]
+    if {[llength $arguments] < 3} {
+        fail "usage: magic ... tech/lef.tcl CELL GDS OUTLEF ?PIN=DIRECTION ...?"
+    }
+    lassign $arguments cell gds output
+    set directions [lrange $arguments 3 end]
+    if {$cell eq "" || $output eq ""} {
+        fail "CELL and OUTLEF must not be empty"
+    }
+    if {[file isdirectory $output]} {
+        fail "OUTLEF '$output' is a directory"
+    }
+
+    # no stale LEF after a failed run
+    file delete -force $output
+    check_gds $gds
+
+    # read the cell, with its PCell subcells as read-only views
+    gds readonly true
+    gds read $gds
+    if {$cell ni [cellname list allcells]} {
+        fail "cell $cell is not in '$gds'"
+    }
+    load $cell
+    select top cell
+    units microns
+
+    lassign [boundary $cell $gds] x1 y1 x2 y2
+    check_size $cell $x1 $y1 $x2 $y2
+    set names [port_names]
+    set_ports $cell $names $directions
+    property LEFclass CORE
+    property LEFsite $site
+    property LEFsymmetry "X Y"
+
+    # Without -nomaster Magic adds GatPoly to pins and OBS; the routers
+    # need metal only.
+    set part $output.part
+    file delete -force $part
+    lef write $part -nomaster
+    if {![file isfile $part]} {
+        fail "Magic wrote no LEF for $cell"
+    }
+
+    # LEF 5.6 dropped NOWIREEXTENSIONATPIN, and OpenROAD warns on it
+    set channel [open $part r]
+    set text [read $channel]
+    close $channel
+    regsub -line {^[ \t]*NOWIREEXTENSIONATPIN .*\n} $text {} text
+
+    check_text $cell $text $names [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    set channel [open $part w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $part $output
+    set part ""
+}
+
+source [file join [file dirname [file normalize [info script]]] template.tcl]
+
+# Outside Magic (in the tests) the file only defines its procedures.
+if {![namespace exists ::magic]} {
+    return
+}
+
+# Magic carries on after a Tcl error in a script and then exits 0, so
+# every error is caught here and ends with exit status 1.
+if {[catch {lef::main} message]} {
+    lef::fail "error in $lef::script: $message"
+}
+exit 0

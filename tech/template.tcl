@@ -1,0 +1,195 @@
+# REQUAL row template for Magic: every cell script sources this file.
+# All sizes are in um. A cell script calls requal::begin, draws its devices
+# and wiring with the helpers below, and ends with requal::finish.
+
+namespace eval requal {
+    variable site_width 0.48
+    variable height 25.2
+    variable rail_width 1.2
+    variable bias_centre 3.0
+    variable bias_width 0.6
+    variable grid 0.005
+
+    # substrate tie strip under the VEE rail
+    variable tie_bottom 0.3
+    variable tie_top 0.9
+    variable tie_inset 0.36
+    variable cut_inset 0.1
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cell ""
+    variable width 0
+
+    namespace export begin rails ties place rect erase_rect pin name_net
+    namespace export hwire vwire polycont via1 via2 devices finish ntap
+}
+
+proc requal::fail {message} {
+    puts stderr "requal: $message"
+    exit 1
+}
+
+# snap a coordinate to the manufacturing grid
+proc requal::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc requal::um {value} {
+    return "[snap $value]um"
+}
+
+proc requal::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail "empty $layer rectangle $x1 $y1 $x2 $y2 in $requal::cell"
+    }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc requal::erase_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+# A pin is a labelled rectangle in the top cell. Its index follows the
+# order of the call, which is the order of the schematic's pins.
+proc requal::pin {name layer x1 y1 x2 y2 direction use} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    magic::port make
+    magic::port class $direction
+    magic::port use $use
+}
+
+# a label on a rectangle that is already drawn, with no port
+proc requal::name_net {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
+proc requal::begin {cell sites} {
+    variable site_width
+    variable height
+    variable width
+    if {![string is integer -strict $sites] || $sites < 1} {
+        fail "$cell: width must be a whole number of sites, got '$sites'"
+    }
+    set requal::cell $cell
+    set width [snap [expr {$sites * $site_width}]]
+    load $cell
+    units microns
+    select top cell
+    erase *
+    box 0um 0um [um $width] [um $height]
+    property FIXED_BBOX [box values]
+    return $width
+}
+
+# Rails: VCC on top, VEE at the bottom (both Metal1), VBN on Metal3.
+proc requal::rails {} {
+    variable width
+    variable height
+    variable rail_width
+    variable bias_centre
+    variable bias_width
+    pin VCC metal1 0 [expr {$height - $rail_width}] $width $height inout power
+    pin VEE metal1 0 0 $width $rail_width inout ground
+    set half [expr {$bias_width / 2.0}]
+    pin VBN metal3 0 [expr {$bias_centre - $half}] $width [expr {$bias_centre + $half}] input analog
+}
+
+# Substrate ties under the VEE rail. The diffusion runs to both side
+# edges, so abutting cells merge it; the contacts stay inset so that
+# cuts of two neighbours never come closer than the contact spacing.
+proc requal::ties {} {
+    variable width
+    variable tie_bottom
+    variable tie_top
+    variable tie_inset
+    variable cut_inset
+    rect psubdiff 0 $tie_bottom $width $tie_top
+    rect psubdiffcont $tie_inset [expr {$tie_bottom + $cut_inset}] [expr {$width - $tie_inset}] [expr {$tie_top - $cut_inset}]
+}
+
+# An n-well tie: diffusion, contacts inset from its edges (Magic draws
+# cuts up to the edge of a contact area) and Metal1 over the whole tie.
+proc requal::ntap {x1 y1 x2 y2} {
+    variable cut_inset
+    rect nsubdiff $x1 $y1 $x2 $y2
+    rect nsubdiffcont [expr {$x1 + $cut_inset}] [expr {$y1 + $cut_inset}] [expr {$x2 - $cut_inset}] [expr {$y2 - $cut_inset}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Place a device cell (read from the device GDS) with its origin at x y.
+proc requal::place {device name x y {orient 0}} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $device $orient child 0 0
+    identify $name
+    return [instance_box $name]
+}
+
+# bounding box of a placed instance, in um
+proc requal::instance_box {name} {
+    select cell $name
+    set values [box values]
+    select clear
+    set result {}
+    foreach v $values {
+        lappend result [snap $v]
+    }
+    return $result
+}
+
+# straight wires by centre line
+proc requal::hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc requal::vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# poly contact, 0.36 um square, centred on x y
+proc requal::polycont {x y} {
+    rect pc [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
+# vias; each call draws a square cut with its own enclosures
+proc requal::via1 {x y} {
+    rect via1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+proc requal::via2 {x y} {
+    rect via2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+}
+
+# Read the device cells that a layout uses. They are KLayout PCell
+# results and are kept as they are in the GDS that Magic writes.
+proc requal::devices {names} {
+    variable root
+    gds readonly true
+    gds rescale false
+    foreach name $names {
+        set path [file join $root build gds dev $name.gds]
+        if {![file exists $path]} {
+            fail "device $name has no GDS at build/gds/dev/$name.gds (run make devices)"
+        }
+        gds read $path
+    }
+}
+
+proc requal::finish {} {
+    variable cell
+    variable root
+    load $cell
+    select top cell
+    file mkdir [file join $root build gds]
+    set gds [file join $root build gds $cell.gds]
+    set temporary $gds.part
+    gds write $temporary
+    file rename -force $temporary $gds
+}

@@ -1,0 +1,373 @@
+# Tests of the measurements in benches/bias*.sp, run on stand-ins for requal_bias
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Cases of a deck weakness that is not fixed yet. They are skipped and listed unless
+# the run is given -constraints knownMiss.
+testConstraint knownMiss 0
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases benches]
+set benches [file join $root benches]
+set work [file join $root build tests benches]
+
+file delete -force $work
+file mkdir $work
+
+proc kit {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $env(PDK_ROOT) ihp-sg13g2]
+}
+
+proc read_text {path} {
+    if {[catch {open $path r} stream]} {
+        error "cannot read $path: $stream"
+    }
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+# run deck
+# The title line, the kit's models, the case's parameters and the stand-in come first,
+# then the bench without its title line and with vdd set as the sign-off sets it.
+proc assemble {name deck stub parameters vdd} {
+    global work
+    set lines [split [string trimright [read_text $deck] \n] \n]
+    if {[string trim [join $lines ""]] eq ""} {
+        error "[file tail $deck] is empty"
+    }
+    if {![string match {\**} [lindex $lines 0]]} {
+        error "[file tail $deck] has no title line"
+    }
+    set body {}
+    set found 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.param\s+vdd\s*=} $line]} {
+            set line ".param vdd=$vdd"
+            incr found
+        }
+        lappend body $line
+    }
+    if {$found != 1} {
+        error "[file tail $deck] has $found .param vdd lines, need one"
+    }
+
+    set header [list "* benches test $name" \
+        ".lib cornerMOSlv.lib mos_tt" ".lib cornerMOShv.lib mos_tt" \
+        ".lib cornerHBT.lib hbt_typ" ".lib cornerRES.lib res_typ"]
+    if {$parameters ne ""} {
+        lappend header ".param $parameters"
+    }
+    if {$stub ne ""} {
+        lappend header [string trimright [read_text $stub] \n]
+    }
+
+    set directory [file join $work $name]
+    file delete -force $directory
+    file mkdir $directory
+    file copy [file join [kit] libs.tech ngspice .spiceinit] $directory
+    return [list $directory [concat $header $body]]
+}
+
+proc write_deck {directory lines} {
+    set path [file join $directory run.sp]
+    set stream [open $path w]
+    puts $stream [join $lines \n]
+    close $stream
+    return $path
+}
+
+# run ngspice in the deck's directory, where it reads .spiceinit
+# Returns the merged output. ngspice exits with 0 after most errors in a .control
+# section, so the caller must also look at the output.
+proc simulate {directory} {
+    global env
+    set log [file join $directory run.log]
+    set command [list env PDK_ROOT=$env(PDK_ROOT) PDK=ihp-sg13g2 OMP_NUM_THREADS=1 \
+        timeout 60 ngspice -b -D num_threads=1 run.sp]
+    set here [pwd]
+    cd $directory
+    set status [catch {exec {*}$command >& $log} message options]
+    cd $here
+    set output [read_text $log]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "cannot run ngspice in $directory: $message"
+        }
+        if {[lindex $code 2] == 124} {
+            error "ngspice timed out in $directory"
+        }
+        error "ngspice exited with status [lindex $code 2] in $directory:\
+            [lindex [problems $output] 0]"
+    }
+    return $output
+}
+
+proc problems {output} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp -nocase {error|warning|failed|not available|interrupted} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# run one bench on one stand-in
+# Returns the figures of the bench's print lines as a dict. Any error or warning from
+# ngspice, and any figure missing, repeated or not a number, fails the run.
+proc bench {name deck stub {parameters {}} {vdd 2.5}} {
+    lassign [assemble $name $deck $stub $parameters $vdd] directory lines
+    set expected {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*print\s+(.*)$} $line -> names]} {
+            lappend expected {*}[string tolower $names]
+        }
+    }
+    if {$expected eq ""} {
+        error "[file tail $deck] prints no figures"
+    }
+    write_deck $directory $lines
+    set output [simulate $directory]
+
+    set failures [problems $output]
+    if {$failures ne ""} {
+        error "[file tail $deck] with [file tail $stub]: ngspice reported\
+            '[lindex $failures 0]'"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value] && $figure in $expected} {
+            if {[dict exists $figures $figure]} {
+                error "[file tail $deck]: $figure printed twice"
+            }
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "[file tail $deck]: $figure = $value is not a number"
+            }
+            dict set figures $figure $value
+        }
+    }
+    foreach figure $expected {
+        if {![dict exists $figures $figure]} {
+            error "[file tail $deck] with [file tail $stub]: no value for $figure"
+        }
+    }
+    return $figures
+}
+
+# one vector of the bench's own circuit and transient, written by our own .control
+# Returns a flat list of time and value.
+proc waveform {name deck stub vector {parameters {}} {vdd 2.5}} {
+    lassign [assemble $name $deck $stub $parameters $vdd] directory lines
+    set circuit {}
+    set transient ""
+    set control 0
+    foreach line $lines {
+        if {[regexp -nocase {^\.control} $line]} {
+            set control 1
+        } elseif {!$control} {
+            lappend circuit $line
+        } elseif {[regexp -nocase {^\s*tran\s} $line]} {
+            set transient $line
+        }
+    }
+    if {$transient eq ""} {
+        error "[file tail $deck] has no tran line"
+    }
+    write_deck $directory [concat $circuit \
+        [list .control $transient "wrdata wave.txt $vector" .endc .end]]
+    set failures [problems [simulate $directory]]
+    if {$failures ne ""} {
+        error "waveform of $vector in [file tail $deck]: [lindex $failures 0]"
+    }
+    set result {}
+    foreach line [split [read_text [file join $directory wave.txt]] \n] {
+        if {[llength $line] == 2} {
+            lappend result {*}$line
+        }
+    }
+    return $result
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test benches-0.1 {ngspice and the kit's .spiceinit are present} -body {
+    list [expr {[auto_execok ngspice] ne ""}] \
+        [file isfile [file join [kit] libs.tech ngspice .spiceinit]]
+} -result {1 1}
+
+# bias.sp: largest VCE and PMOS VSD
+# The largest of each set sits just past its sign-off row (1.4 V and 1.32 V) and the
+# others 1 mV to 3 mV below it, so a wrong pick shows in the figure.
+
+set bias [file join $benches bias.sp]
+set stub [file join $cases stub.sp]
+set common {vbn=0.49 supply=0.2m t=2.0}
+
+foreach {case largest values} {
+    1.1 a  {a=1.401 e2=1.399 c3=1.398}
+    1.2 e2 {a=1.398 e2=1.401 c3=1.399}
+    1.3 c3 {a=1.399 e2=1.398 c3=1.401}
+} {
+    test benches-$case "vce_max_v is the VCE at $largest when it is the largest" -body {
+        set figures [bench vce_$largest $bias $stub "$common $values d1=1.0 pg=0.9"]
+        near [dict get $figures vce_max_v] 1.401 1e-6
+    } -result 1
+}
+
+foreach {case largest values} {
+    1.4 d1 {d1=0.679 pg=0.681}
+    1.5 pg {d1=0.681 pg=0.679}
+} {
+    test benches-$case "pmos_vsd_max_v is T - $largest when it is the larger" -body {
+        set figures [bench vsd_$largest $bias $stub "$common a=0.9 e2=0.8 c3=0.7 $values"]
+        near [dict get $figures pmos_vsd_max_v] 1.321 1e-6
+    } -result 1
+}
+
+# bias.sp: maxima over the whole run
+
+test benches-1.6 {peaks of 100 ns during the ramp set vce, pmos and vds maxima} -body {
+    set figures [bench peak_early $bias [file join $cases peak_early.sp]]
+    list [near [dict get $figures vce_max_v] 1.5 1e-6] \
+        [near [dict get $figures pmos_vsd_max_v] 1.5 1e-6] \
+        [near [dict get $figures vds_max_v] 0.9 1e-4] \
+        [near [dict get $figures vbn_v] 0.49 1e-4]
+} -result {1 1 1 1}
+
+test benches-1.7 {peaks of 50 ns in the last 100 ns of the run set vce and pmos maxima} -body {
+    set figures [bench peak_end $bias [file join $cases peak_end.sp]]
+    list [near [dict get $figures vce_max_v] 1.2 1e-6] \
+        [near [dict get $figures pmos_vsd_max_v] 1.25 1e-6]
+} -result {1 1}
+
+# When a source has a corner at 6 us, ngspice can end a run that stops at 6 us
+# one rounding step short of it, and every find at=6u then fails with 'out of
+# interval'. The decks therefore run a little past the time they measure at.
+
+test benches-1.8 {a source corner at the measuring time still gives figures} -body {
+    set figures [bench end_corner $bias [file join $cases end_corner.sp]]
+    list [near [dict get $figures vce_max_v] 0.9 1e-6] [near [dict get $figures vbn_v] 0.49 1e-4]
+} -result {1 1}
+
+# bias.sp: currents and VBN
+# The stand-in draws exactly 0.2 mA from VCC. The unit current is compared with an
+# operating point of the same mirror at the same VBN, so sign and unit both show.
+
+proc currents {} {
+    global bias stub common
+    if {![info exists ::bias_currents]} {
+        set ::bias_currents [bench currents $bias $stub "$common a=0.9 e2=0.8 c3=0.7 d1=1.0 pg=0.9"]
+    }
+    return $::bias_currents
+}
+
+test benches-1.9 {supply_ma is the stand-in's 0.2 mA} -body {
+    near [dict get [currents] supply_ma] 0.2 0.002
+} -result 1
+
+test benches-1.10 {unit_ua is the unit mirror current in uA at the stand-in's VBN} -body {
+    set reference [bench unit_op [file join $cases unit_op.sp] "" vbn=0.49]
+    set unit [dict get [currents] unit_ua]
+    set expected [dict get $reference unit_op_ua]
+    list [expr {$expected > 400 && $expected < 600}] \
+        [near $unit $expected [expr {0.005 * $expected}]]
+} -result {1 1}
+
+test benches-1.11 {vbn_v is the stand-in's final VBN} -body {
+    near [dict get [currents] vbn_v] 0.49 1e-4
+} -result 1
+
+# bias_startup.sp: settling
+# ringing.sp enters the 1% band for the last time at 2.3333 us. A late step out of
+# 1.05% leaves at 15.0952 us and comes back at 15.2048 us; one of 0.95% stays inside.
+
+set startup [file join $benches bias_startup.sp]
+set ringing [file join $cases ringing.sp]
+
+foreach {case bump expected about} {
+    2.1 0       2.3333  {last entry into the band after ringing}
+    2.2 0.0105  15.2048 {return after a step just out of the band at 15 us}
+    2.3 0.0095  2.3333  {a step just inside the band at 15 us does not count}
+} {
+    test benches-$case "settle_us is the $about" -body {
+        set figures [bench ringing_$bump $startup $ringing "vbn=0.49 bump=$bump"]
+        set settle [dict get $figures settle_us]
+        list [near $settle $expected 0.01] $settle
+    } -match glob -result {1 *}
+}
+
+# bias_startup.sp: a bias that never starts
+# settle_us means nothing here because the band is 1% of a VBN near zero. The
+# bias_startup_current row catches it on unit_end_ua, and tail_vds_max_v is high too.
+
+test benches-2.4 {VBN at 0 V gives unit_end_ua far below 400} -body {
+    set figures [bench dead $startup $stub \
+        "vbn=0 supply=0.2m a=0 e2=0 c3=0 t=0 d1=0 pg=0"]
+    list [expr {abs([dict get $figures unit_end_ua]) < 1}] \
+        [expr {[dict get $figures tail_vds_max_v] > 1.32}]
+} -result {1 1}
+
+test benches-2.5 {VBN tied to VEE gives no settling time and fails the run} -body {
+    bench zero $startup [file join $cases zero.sp]
+} -returnCodes error -match glob -result {*measure*settle_s*}
+
+# bias_startup.sp: tail drain
+# With VBN held at 0 V until 3 us the tail is off through the ramp, so its drain peaks
+# well above where it settles. The figure must be the peak of v(td) over the run.
+
+test benches-2.6 {tail_vds_max_v is the peak of the tail drain voltage} -body {
+    set late [file join $cases late_start.sp]
+    set figures [bench late_start $startup $late]
+    set wave [waveform late_start_wave $startup $late v(td)]
+    set peak -1e9
+    foreach {time value} $wave {
+        set peak [expr {max($peak, $value)}]
+    }
+    set tail [dict get $figures tail_vds_max_v]
+    list [near $tail $peak 1e-3] [expr {$tail < 2.5}] \
+        [expr {$tail > [lindex $wave end] + 0.3}]
+} -result {1 1 1}
+
+# bias_shared.sp: per-unit current
+# Both stand-ins drive VBN to 0.49 V, as in test 1.10, and the second one draws 0.2 mA
+# from its own supply.
+
+test benches-3.1 {unit_ua is the per-unit current, equal to bias.sp at the same VBN} -body {
+    set figures [bench shared [file join $benches bias_shared.sp] $stub \
+        "$common a=0.9 e2=0.8 c3=0.7 d1=1.0 pg=0.9"]
+    set single [dict get [currents] unit_ua]
+    list [near [dict get $figures unit_ua] $single [expr {0.005 * $single}]] \
+        [near [dict get $figures late_supply_ma] 0.2 0.002]
+} -result {1 1}
+
+# missing and garbled input
+
+test benches-4.1 {stand-in without node T fails with no figure} -body {
+    set status [catch {bench no_t $bias [file join $cases no_t.sp]} message]
+    set log [read_text [file join $work no_t run.log]]
+    list $status [string match {*x1.t*} $message] \
+        [regexp -line {^(unit_ua|supply_ma|vds_max_v|vce_max_v|pmos_vsd_max_v|vbn_v) = } $log]
+} -result {1 1 0}
+
+test benches-4.2 {stand-in with a PWL value that is not a number fails} -body {
+    bench garbled $bias [file join $cases garbled.sp]
+} -returnCodes error -match glob -result {ngspice exited with status 1 *}
+
+test benches-4.3 {empty deck fails} -body {
+    bench empty [file join $cases empty.sp] $stub
+} -returnCodes error -result {empty.sp is empty}
+
+test benches-4.4 {missing stand-in fails} -body {
+    bench nostub $bias [file join $cases nosuch.sp]
+} -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
+
+cleanupTests

@@ -1,0 +1,30 @@
+# REQUAL
+
+REQUAL is a current-mode logic (CML) cell library for the IHP SG13G2 process, built around its npn13G2 SiGe HBTs. It rebuilds the clocking and reset of a 1-to-4 charge-sampling front end (a half-rate clock, quadrature quarter-rate clocks from a divide-by-2, four 25% reset pulses and switched emitter-follower reset switches) as row cells. Every cell sits on one template, 25.2 um high on a 0.48 um site, with VCC and VEE rails on Metal1 and the tail bias rail VBN on Metal3. The cells abut in rows and can be placed and routed by OpenROAD.
+
+The supply is 2.5 V (2.375 V to 2.625 V) with the substrate as VEE. Every signal pin swings 300 mV below VCC. The tail currents are mirrored from VBN, which the bias cell sets from a bandgap across an rppd resistor, so the swing follows resistor ratios and not the supply or the temperature.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| requal_bias | tail reference for the VBN rail | built and signed off |
+
+The other cells of the plan are listed, with what is missing, in the pending list (see below). Each cell has its schematic, layout script and Verilog model in cells/CELL/, its LEF in lef/ and its datasheet in doc/cells/.
+
+## Building
+
+The build needs the IHP SG13G2 kit under `$PDK_ROOT` (the folder that holds `ihp-sg13g2`) and these tools on `PATH`: tclsh with tcllib, Magic 8.3, KLayout with Python, xschem, ngspice, Netgen and `signoff`. The plan names xschem 3.4 and ngspice 45. Where this machine has another version, that version is used (here xschem 3.4.7 and ngspice 45).
+
+Two commands do everything on a fresh machine:
+
+    make          # builds every view and runs the sign-off
+    make test     # our own tests, then the sign-off
+
+`make` exports the netlists from the schematics, draws the kit's devices, runs the layout scripts, extracts, writes the LEF views and then runs `signoff run signoff/requal.toml`. Every step writes under build/. `make update` copies the built LEF files into lef/, and `make datasheets` writes doc/cells/ from the last sign-off run.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It judges what the project has built: DRC, LVS and extraction of each layout, the LEF abstracts, the benches on the extracted netlists at every corner, and later the Liberty views and the routed block. Only a last line of `SIGNOFF PASS` is signed off. While items are still open, the run ends in `SIGNOFF OPEN`.
+
+Every open item is listed in signoff/pending, with its reason. That list also holds every cell, specification row and fault of the plan that is not built yet, under keys of the form `plan:...`, so it is empty only when the library is complete. The specification itself is signoff/requal.limits.toml, a locked copy that is never edited here.
