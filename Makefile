@@ -73,8 +73,12 @@ build/gds/%.gds: cells/$$*/$$*.tcl tech/template.tcl $(DEVICES) | check
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice | check
 	signoff extract $(CONFIG) $*
 
-# LEF abstracts; the directions of each cell's pins other than the rails
+# LEF abstracts; the directions of each cell's pins other than the rails,
+# and SPACER for fill cells
 PINS_requal_bias = VBN=output
+PINS_requal_buf_2 = A=input A_N=input Y=output Y_N=output
+PINS_requal_fill_1 = SPACER
+PINS_requal_fill_8 = SPACER
 
 build/lef/%.lef: build/gds/%.gds tech/lef.tcl tech/template.tcl | check
 	@mkdir -p $(@D)

@@ -275,12 +275,13 @@ proc read_values {path} {
         }
         set point [parse_point $where $path $number]
         set key [dict get $point key]
+        set entry [dict create point $point value $value unit $unit netlist $netlist \
+            line $number where $where]
         if {[dict exists $values $row $key]} {
-            set earlier [dict get $values $row $key line]
-            fail "$path:$number: second value for $row at $where (first on line $earlier)"
+            dict set values $row $key [concat [dict get $values $row $key] [list $entry]]
+        } else {
+            dict set values $row $key [list $entry]
         }
-        dict set values $row $key [dict create point $point value $value unit $unit \
-            netlist $netlist line $number]
     }
 }
 
@@ -327,8 +328,21 @@ proc limit_text {row} {
 }
 
 # a reStructuredText simple table of the given rows, their values checked
-proc table_lines {names path number} {
+# A placeholder names a row as ROW, or as ROW/N where the bench prints N
+# values a point (both outputs of a differential cell, for example); the
+# values then share a cell of the table, in the order of the CSV file.
+proc table_lines {placeholder path number} {
     global spec values figures csv_path report_path number_pattern
+    set names {}
+    set counts {}
+    foreach item $placeholder {
+        lassign [split $item /] name count
+        if {$count eq ""} {
+            set count 1
+        }
+        lappend names $name
+        dict set counts $name $count
+    }
     set keys {}
     foreach name $names {
         if {![dict exists $values $name]} {
@@ -344,17 +358,35 @@ proc table_lines {names path number} {
 
         set unit [expr {[dict exists $spec $name unit] ? [dict get $spec $name unit] : ""}]
         set numbers {}
-        dict for {key entry} [dict get $values $name] {
-            set line [dict get $entry line]
-            if {[dict get $entry netlist] ne "layout"} {
-                fail "$csv_path:$line: $name comes from the [dict get $entry netlist] netlist,\
-                    a datasheet needs the extracted layout"
+        set count [dict get $counts $name]
+        dict for {key entries} [dict get $values $name] {
+            set first_line [dict get [lindex $entries 0] line]
+            set where [dict get [lindex $entries 0] where]
+            if {[llength $entries] > $count} {
+                set extra [lindex $entries $count]
+                if {$count == 1} {
+                    fail "$csv_path:[dict get $extra line]: second value for $name at\
+                        [dict get $extra where] (first on line $first_line)"
+                }
+                fail "$csv_path:[dict get $extra line]: value [expr {$count + 1}] for $name at\
+                    [dict get $extra where], the template expects $count"
             }
-            if {[dict get $entry unit] ne $unit} {
-                fail "$csv_path:$line: unit \"[dict get $entry unit]\" of $name differs from\
-                    \"$unit\" in [dict get $spec $name file]"
+            if {[llength $entries] < $count} {
+                fail "$csv_path:$first_line: [llength $entries] values for $name at $where,\
+                    the template expects $count"
             }
-            lappend numbers [dict get $entry value]
+            foreach entry $entries {
+                set line [dict get $entry line]
+                if {[dict get $entry netlist] ne "layout"} {
+                    fail "$csv_path:$line: $name comes from the [dict get $entry netlist]\
+                        netlist, a datasheet needs the extracted layout"
+                }
+                if {[dict get $entry unit] ne $unit} {
+                    fail "$csv_path:$line: unit \"[dict get $entry unit]\" of $name differs\
+                        from \"$unit\" in [dict get $spec $name file]"
+                }
+                lappend numbers [dict get $entry value]
+            }
         }
 
         # The report's worst value must be one of ours, so that values
@@ -378,7 +410,7 @@ proc table_lines {names path number} {
     }
 
     set points [lsort -command compare_points [lmap key $keys {
-        dict get $values [lindex $names 0] $key point
+        dict get [lindex [dict get $values [lindex $names 0] $key] 0] point
     }]]
     set columns {}
     set header {}
@@ -396,14 +428,15 @@ proc table_lines {names path number} {
     set lead_columns [llength $columns]
 
     foreach name $names {
-        set unit [dict get $values $name [lindex $keys 0] unit]
+        set unit [dict get [lindex [dict get $values $name [lindex $keys 0]] 0] unit]
         lappend header [expr {$unit eq "" ? $name : "$name ($unit)"}]
     }
     set body {}
     foreach point $points {
         set cells [lmap key $columns {dict get $point $key}]
         foreach name $names {
-            lappend cells [dict get $values $name [dict get $point key] value]
+            set entries [dict get $values $name [dict get $point key]]
+            lappend cells [join [lmap entry $entries {dict get $entry value}] ", "]
         }
         lappend body $cells
     }
@@ -466,10 +499,11 @@ foreach line $template_lines {
     if {[string first @table $line] < 0} {
         continue
     }
-    if {![regexp {^@table((?: [a-z][a-z0-9_]*)+)@$} $line -> names]} {
+    if {![regexp {^@table((?: [a-z][a-z0-9_]*(?:/[1-9])?)+)@$} $line -> items]} {
         fail "$template:$number: placeholder not understood, expected @table ROW ...@"
     }
-    set names [regexp -all -inline {\S+} $names]
+    set items [regexp -all -inline {\S+} $items]
+    set names [lmap item $items {lindex [split $item /] 0}]
     if {[llength [lsort -unique $names]] != [llength $names]} {
         fail "$template:$number: a row is named twice"
     }
@@ -484,7 +518,7 @@ foreach line $template_lines {
             fail "$template:$number: a placeholder needs a blank line before and after it"
         }
     }
-    dict set placeholders $number $names
+    dict set placeholders $number $items
 }
 if {[dict size $placeholders] == 0} {
     fail "$template: no @table ROW ...@ line"

@@ -28,8 +28,9 @@ First review
      - high
      - An rppd degeneration resistor of about 300 ohm between the common
        emitter and the tail drain of every pair driven at L0.
-     - Later: rows buffer_vds and buffer_supply at every supply and
-       temperature end, and the fault that removes the resistor.
+     - Now: buffer_vds (at most 1.20 V) and buffer_supply (at most
+       2.37 mA) at every corner, supply and temperature end, and the fault
+       buffer_no_degeneration, which the sign-off catches on buffer_vds.
    * - 2
      - A tail reference taken from (VCC - VGS)/R spreads by about 25% and
        starves the divider at the slow corner.

@@ -56,6 +56,14 @@ A few rules of the kit shape every cell:
   drawn with their contact area 0.1 um inside the diffusion and with Metal1
   over the whole tie.
 
+Fill cells
+----------
+
+requal_fill_1 and requal_fill_8 hold the two rails and the bias rail and
+nothing else, and their LEF is CLASS CORE SPACER. They carry no substrate
+tie, so the tie strip of a row has a gap at each fill cell; every other cell
+ties the substrate under its own VEE rail.
+
 What is provisional
 -------------------
 

@@ -154,10 +154,10 @@ proc lef::set_ports {cell names directions} {
     }
 }
 
-proc lef::check_text {cell text names width height} {
+proc lef::check_text {cell text names width height {class CORE}} {
     variable site
     foreach {pattern statement} [list \
-        {\n  CLASS CORE ;\n}             "CLASS CORE" \
+        "\n  CLASS $class ;\n"          "CLASS $class" \
         "\n  SITE $site ;\n"            "SITE $site" \
         {\n  SYMMETRY X Y ;\n}           "SYMMETRY X Y" \
         {\n  ORIGIN 0\.000 0\.000 ;\n}   "ORIGIN 0 0" \
@@ -209,10 +209,17 @@ proc lef::main {} {
     variable site
     set arguments [arguments]
     if {[llength $arguments] < 3} {
-        fail "usage: magic ... tech/lef.tcl CELL GDS OUTLEF ?PIN=DIRECTION ...?"
+        fail "usage: magic ... tech/lef.tcl CELL GDS OUTLEF ?SPACER? ?PIN=DIRECTION ...?"
     }
     lassign $arguments cell gds output
     set directions [lrange $arguments 3 end]
+
+    # fill cells are CLASS CORE SPACER, so that the placer uses them as filler
+    set class CORE
+    if {[lindex $directions 0] eq "SPACER"} {
+        set class "CORE SPACER"
+        set directions [lrange $directions 1 end]
+    }
     if {$cell eq "" || $output eq ""} {
         fail "CELL and OUTLEF must not be empty"
     }
@@ -238,7 +245,7 @@ proc lef::main {} {
     check_size $cell $x1 $y1 $x2 $y2
     set names [port_names]
     set_ports $cell $names $directions
-    property LEFclass CORE
+    property LEFclass $class
     property LEFsite $site
     property LEFsymmetry "X Y"
 
@@ -257,7 +264,7 @@ proc lef::main {} {
     close $channel
     regsub -line {^[ \t]*NOWIREEXTENSIONATPIN .*\n} $text {} text
 
-    check_text $cell $text $names [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    check_text $cell $text $names [expr {$x2 - $x1}] [expr {$y2 - $y1}] $class
     set channel [open $part w]
     fconfigure $channel -translation lf
     puts -nonewline $channel $text

@@ -1,4 +1,5 @@
-# Tests of the measurements in benches/bias*.sp, run on stand-ins for requal_bias
+# Tests of the measurements in benches/bias*.sp and benches/buffer.sp, run on stand-ins
+# for the cells
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -120,8 +121,10 @@ proc problems {output} {
 }
 
 # run one bench on one stand-in
-# Returns the figures of the bench's print lines as a dict. Any error or warning from
-# ngspice, and any figure missing, repeated or not a number, fails the run.
+# Returns the figures of the bench's print lines as a dict, with a list of values in
+# print order for a figure that the deck prints more than once. Any error or warning
+# from ngspice, and any figure not a number or printed more or fewer times than the
+# deck prints it, fails the run.
 proc bench {name deck stub {parameters {}} {vdd 2.5}} {
     lassign [assemble $name $deck $stub $parameters $vdd] directory lines
     set expected {}
@@ -144,18 +147,20 @@ proc bench {name deck stub {parameters {}} {vdd 2.5}} {
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> figure value] && $figure in $expected} {
-            if {[dict exists $figures $figure]} {
-                error "[file tail $deck]: $figure printed twice"
-            }
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                 error "[file tail $deck]: $figure = $value is not a number"
             }
-            dict set figures $figure $value
+            dict lappend figures $figure $value
         }
     }
-    foreach figure $expected {
+    foreach figure [lsort -unique $expected] {
         if {![dict exists $figures $figure]} {
             error "[file tail $deck] with [file tail $stub]: no value for $figure"
+        }
+        set printed [llength [dict get $figures $figure]]
+        set wanted [llength [lsearch -all -exact $expected $figure]]
+        if {$printed != $wanted} {
+            error "[file tail $deck]: $figure has $printed values, the deck prints $wanted"
         }
     }
     return $figures
@@ -368,6 +373,144 @@ test benches-4.3 {empty deck fails} -body {
 
 test benches-4.4 {missing stand-in fails} -body {
     bench nostub $bias [file join $cases nosuch.sp]
+} -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
+
+# buffer.sp: settled swing
+# Every case joins the bias stand-in of the bias.sp cases and one requal_buf_2 stand-in,
+# which serves the driver, the cell under test and the load alike. buffer_stub.sp has
+# Y follow A and Y_N follow A_N, each high level {top_*} under VCC and {swing_*} lower
+# when low.
+
+set buffer [file join $benches buffer.sp]
+set settled "$common a=0.9 e2=0.8 c3=0.7 d1=1.0 pg=0.9"
+set levels {top_y 0.05 top_yn 0.05 swing_y 0.3 swing_yn 0.3 e 1.0 td 0.9 cell_supply 2m}
+
+proc stand_ins {name cell} {
+    global work stub
+    set directory [file join $work stand-ins]
+    file mkdir $directory
+    set path [file join $directory $name.sp]
+    set stream [open $path w]
+    puts $stream [string trimright [read_text $stub] \n]
+    puts $stream [string trimright [read_text $cell] \n]
+    close $stream
+    return $path
+}
+
+proc buffer_bench {name cell {parameters {}}} {
+    global buffer settled
+    bench $name $buffer [stand_ins $name $cell] "$settled $parameters"
+}
+
+proc follower {name {changes {}}} {
+    global cases levels
+    set parameters {}
+    dict for {key value} [dict merge $levels $changes] {
+        lappend parameters $key=$value
+    }
+    buffer_bench $name [file join $cases buffer_stub.sp] [join $parameters]
+}
+
+proc timed {name settle shift glitch} {
+    global cases
+    buffer_bench $name [file join $cases buffer_timed.sp] \
+        "settle=$settle shift=$shift glitch=$glitch"
+}
+
+proc swings {figures} {
+    set result {}
+    foreach value [dict get $figures swing_mv] {
+        lappend result [format %.2f $value]
+    }
+    return $result
+}
+
+test benches-5.1 {swing_mv is printed for Y and then for Y_N, at the stand-in's swing} -body {
+    swings [follower swing_300]
+} -result {300.00 300.00}
+
+test benches-5.2 {unequal swings print in order, Y_N at 249 mV under the buffer_swing min} -body {
+    swings [follower swing_y_wide {swing_y 0.31 swing_yn 0.249}]
+} -result {310.00 249.00}
+
+test benches-5.3 {unequal swings print in order, Y at 249 mV under the buffer_swing min} -body {
+    swings [follower swing_yn_wide {swing_y 0.249 swing_yn 0.31}]
+} -result {249.00 310.00}
+
+test benches-5.4 {outputs swapped give negative swings, which fail the buffer_swing min} -body {
+    swings [timed swapped 30p 1n 0]
+} -result {-300.00 -300.00}
+
+# buffer.sp: times of the samples
+# The levels are read 0.95 ns after the start of each edge of the bench's input. An output that moves linearly
+# over 0.97 ns is then 0.95 / 0.97 of the way, so its swing reads 0.3 V times
+# (2 * 0.95 / 0.97 - 1), or 287.63 mV.
+
+test benches-5.5 {an output that settles 0.9 ns after each edge reads settled} -body {
+    swings [timed settle_late 0.9n 0 0]
+} -result {300.00 300.00}
+
+test benches-5.6 {an output still moving 0.95 ns after each edge reads short} -body {
+    swings [timed settle_after 0.97n 0 0]
+} -result {287.63 287.63}
+
+test benches-5.7 {a 0.5 V glitch 0.4 ns into every half period leaves the swing} -body {
+    swings [timed glitch 30p 0 0.5]
+} -result {300.00 300.00}
+
+# buffer.sp: device voltages
+# VCC is 2.5 V and E 1.05 V, so a high level 49 mV under VCC gives a VCE of 1.401 V,
+# just past the buffer_vce max, and one 51 mV under gives 1.399 V. TD is 1.321 V, just
+# past the buffer_vds max.
+
+foreach {case larger changes} {
+    5.8 Q1 {top_y 0.051 top_yn 0.049 e 1.05 td 1.321}
+    5.9 Q2 {top_y 0.049 top_yn 0.051 e 1.05 td 1.321}
+} {
+    test benches-$case "vce_max_v is the VCE of $larger when it is the larger" -body {
+        set figures [follower vce_$larger $changes]
+        list [near [dict get $figures vce_max_v] 1.401 1e-6] \
+            [near [dict get $figures vds_max_v] 1.321 1e-6]
+    } -result {1 1}
+}
+
+test benches-5.10 {peaks of 100 ns during the ramp set vce_max_v and vds_max_v} -body {
+    set figures [buffer_bench peak_ramp [file join $cases buffer_peak.sp]]
+    list [near [dict get $figures vce_max_v] 1.5 1e-6] \
+        [near [dict get $figures vds_max_v] 1.4 1e-6] [swings $figures]
+} -result {1 1 {300.00 300.00}}
+
+# buffer.sp: supply current
+# Every requal_buf_2 stand-in draws 1 mA from VCC while its input is low and 3 mA while
+# it is high, and the bias stand-in 0.2 mA. Counting the driver and the load as well
+# would give 6.2 mA, and an average over a part period would be off the 2 mA.
+
+test benches-5.11 {supply_ma is the cell under test's own 2 mA, averaged over whole periods} -body {
+    set supply [dict get [follower supply] supply_ma]
+    list [near $supply 2.0 0.02] $supply
+} -match glob -result {1 *}
+
+# buffer.sp: missing and garbled input
+# ngspice still prints both swing lines, which come before the failed measure, but
+# any ngspice error voids the run.
+
+test benches-5.12 {stand-in without node TD fails, with no device or supply figure} -body {
+    set status [catch {buffer_bench no_td [file join $cases buffer_no_td.sp]} message]
+    set log [read_text [file join $work no_td run.log]]
+    list $status [string match {*x1.td*} $message] \
+        [regexp -line {^(vce_max_v|vds_max_v|supply_ma) = } $log]
+} -result {1 1 0}
+
+test benches-5.13 {stand-in with a PWL value that is not a number fails} -body {
+    buffer_bench buffer_garbled [file join $cases buffer_garbled.sp]
+} -returnCodes error -match glob -result {ngspice exited with status 1 *}
+
+test benches-5.14 {bias stand-in alone, with no requal_buf_2, fails} -body {
+    bench buffer_alone $buffer $stub $settled
+} -returnCodes error -match glob -result {ngspice exited with status 1 *unknown subckt*}
+
+test benches-5.15 {missing requal_buf_2 stand-in fails} -body {
+    buffer_bench buffer_nosuch [file join $cases nosuch.sp]
 } -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
 
 cleanupTests

@@ -156,6 +156,32 @@ test datasheet-1.5 {a value just under a limit is printed as given} -body {
     list $status $message $printed [expr {[lindex $printed 0] < 400}]
 } -result {0 {} {399.96 400.04 599.9999 600.00001} 1}
 
+# A row printed twice a point (both outputs of a differential cell) is named
+# ROW/2 in the template, and both values share the cell in CSV order.
+test datasheet-1.7 {ROW/2 prints both values of a point in CSV order} -body {
+    lassign [run_case two -csv two_values.csv -template two_values.rst.in] status message
+    list $status $message [lrange [lindex [table_rows [output two] bias_unit_current] 0] 0 4]
+} -result {0 {} {tt -40 2.375 491.5558, 490.0558}}
+
+test datasheet-1.8 {ROW/2 with a third value at a point fails} -body {
+    fails three {values\.csv:26: value 3 for bias_unit_current at tt temp=-40 vdd=2\.375, the template expects 2} \
+        -csv three_values.csv -template two_values.rst.in
+} -result {1 matched 0}
+
+test datasheet-1.9 {ROW/2 with a single value at a point fails} -body {
+    fails single {values\.csv:2: 1 values for bias_unit_current at tt temp=-40 vdd=2\.375, the template expects 2} \
+        -csv one_value.csv -template two_values.rst.in
+} -result {1 matched 0}
+
+test datasheet-1.10 {a plain ROW with two values a point still fails} -body {
+    fails plain {values\.csv:14: second value for bias_unit_current at tt temp=-40 vdd=2\.375 \(first on line 2\)} \
+        -csv two_values.csv -template one.rst.in
+} -result {1 matched 0}
+
+test datasheet-1.11 {ROW/0 is not a placeholder} -body {
+    fails zero {zero_values\.rst\.in:4: placeholder not understood} -template zero_values.rst.in
+} -result {1 matched 0}
+
 test datasheet-1.6 {no date, host or path of this machine in the output} -body {
     run_case clean
     set text [output clean]

@@ -302,10 +302,22 @@ test lef-3.7 {a direction for a supply rail fails} -body {
         {VCC is a supply rail, whose direction is fixed} A=input VCC=input
 } -match glob -result {1 1 0 *}
 
+test lef-3.8 {SPACER makes a fill cell CLASS CORE SPACER} -setup {
+    set output [file join $build spacer.lef]
+} -body {
+    lassign [lef_run good [file join $build good.gds] $output SPACER A=input] status message
+    list $status [regexp {\n  CLASS CORE SPACER ;\n} [read_text $output]]
+} -result {0 1}
+
+test lef-3.9 {SPACER after a pin direction is not a direction and fails} -body {
+    lef_fails good [file join $build good.gds] [file join $build spacerlate.lef] \
+        {'SPACER' is not PIN=DIRECTION} A=input SPACER
+} -match glob -result {1 1 0 *}
+
 test lef-4.1 {missing arguments fail} -body {
     lassign [lef_run good [file join $build good.gds]] status message
     list $status $message
-} -result {1 {lef.tcl: usage: magic ... tech/lef.tcl CELL GDS OUTLEF ?PIN=DIRECTION ...?}}
+} -result {1 {lef.tcl: usage: magic ... tech/lef.tcl CELL GDS OUTLEF ?SPACER? ?PIN=DIRECTION ...?}}
 
 test lef-4.2 {a missing GDS fails} -body {
     lef_fails good [file join $build missing.gds] [file join $build missing.lef] \

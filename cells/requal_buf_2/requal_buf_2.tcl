@@ -1,0 +1,81 @@
+# requal_buf_2 layout: one emitter-coupled pair with a 2 mA tail.
+# From the bottom: the 30-finger tail under the VBN rail, its drain plate,
+# the degeneration resistor, the HBT pair and the two loads under VCC.
+# The cell is mirror-symmetric about x = 14.4 um, and every wire that
+# carries the tail current is at least 1 um wide for each mA.
+
+source [file join [file dirname [file normalize [info script]]] .. .. tech template.tcl]
+namespace import requal::*
+
+devices {npn13G2_2x1 lvn_w120_l0p5_ng30 rppd_w3_l1p5 rppd_w3_l3p2}
+
+begin requal_buf_2 60
+rails
+ties
+
+# tail: 30 fingers of the bias cell's reference device
+set tail_x 1.05
+set tail_y 1.6
+place lvn_w120_l0p5_ng30 T $tail_x $tail_y
+for {set k 0} {$k <= 30} {incr k} {
+    set x [expr {$tail_x + 0.15 + 0.88 * $k}]
+    if {$k % 2 == 0} {
+        vwire metal1 $x 1.0 5.6 0.3
+    } else {
+        vwire metal1 $x 1.6 5.8 0.3
+    }
+}
+
+# tail gates to VBN: poly bar under the fingers, contact at the right end
+rect poly 1.39 1.0 28.45 1.5
+rect poly 27.85 1.0 28.45 2.28
+polycont 28.17 2.0
+rect metal1 27.98 1.82 28.36 3.19
+via1 28.17 2.45
+rect metal2 27.98 2.26 28.36 3.19
+via2 28.17 3.0
+
+# drain plate (net TD) and degeneration resistor up to the emitters (net E)
+rect metal1 1.93 5.8 26.87 7.0
+place rppd_w3_l3p2 RD 12.9 7.4
+rect metal1 12.92 10.73 15.88 11.4
+foreach x {13.2 13.68 14.16 14.64 15.12 15.6} {
+    via1 $x 11.2
+}
+rect metal2 12.92 11.0 15.88 14.6
+
+# HBT pair
+set pair_y 14.95
+place npn13G2_2x1 Q1 9.0 $pair_y
+place npn13G2_2x1 Q2 17.95 $pair_y
+rect metal2 8.075 14.165 20.725 15.72
+
+# bases to the input pins
+hwire metal1 4.13 8.1 13.81 0.24
+via1 4.32 13.81
+pin A metal2 4.18 12.8 4.46 14.8 input signal
+hwire metal1 20.7 24.67 13.81 0.24
+via1 24.48 13.81
+pin A_N metal2 24.34 12.8 24.62 14.8 input signal
+
+# loads from VCC to the collectors, and the output pins
+place rppd_w3_l1p5 R1 8.425 19.3
+place rppd_w3_l1p5 R2 17.375 19.3
+foreach x {8.075 17.025} {
+    rect metal1 $x 15.97 [expr {$x + 3.7}] 19.17
+}
+foreach x {8.445 17.395} {
+    rect metal1 $x 20.93 [expr {$x + 2.96}] 24.1
+}
+hwire metal1 6.05 8.2 17.5 0.38
+via1 6.24 17.5
+pin Y_N metal2 6.1 16.8 6.38 18.2 output signal
+hwire metal1 20.6 22.75 17.5 0.38
+via1 22.56 17.5
+pin Y metal2 22.42 16.8 22.7 18.2 output signal
+
+# internal nets
+name_net TD metal1 14.4 6.4
+name_net E metal2 14.4 12.0
+
+finish

@@ -8,7 +8,9 @@ The supply is 2.5 V (2.375 V to 2.625 V) with the substrate as VEE. Every signal
 
 | cell | function | state |
 |---|---|---|
-| requal_bias | tail reference for the VBN rail | built and signed off |
+| requal_bias | tail reference for the VBN rail | built; drawn checks and specification rows pass |
+| requal_buf_2 | CML buffer, 2 mA tail | built; drawn checks and specification rows pass, timing views pending |
+| requal_fill_1, requal_fill_8 | rails and bias rail only | built; drawn checks pass |
 
 The other cells of the plan are listed, with what is missing, in the pending list (see below). Each cell has its schematic, layout script and Verilog model in cells/CELL/, its LEF in lef/ and its datasheet in doc/cells/.
 
