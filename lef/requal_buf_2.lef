@@ -65,9 +65,9 @@ MACRO requal_buf_2
         RECT 4.130 13.690 11.825 13.930 ;
         RECT 4.130 13.620 4.510 13.690 ;
       LAYER Metal2 ;
-        RECT 4.180 14.000 4.460 14.800 ;
+        RECT 4.180 14.000 4.460 14.810 ;
         RECT 4.130 13.620 4.510 14.000 ;
-        RECT 4.180 12.800 4.460 13.620 ;
+        RECT 4.180 12.810 4.460 13.620 ;
     END
   END A
   PIN A_N
@@ -80,9 +80,9 @@ MACRO requal_buf_2
         RECT 16.975 13.690 24.670 13.930 ;
         RECT 24.290 13.620 24.670 13.690 ;
       LAYER Metal2 ;
-        RECT 24.340 14.000 24.620 14.800 ;
+        RECT 24.340 14.000 24.620 14.810 ;
         RECT 24.290 13.620 24.670 14.000 ;
-        RECT 24.340 12.800 24.620 13.620 ;
+        RECT 24.340 12.810 24.620 13.620 ;
     END
   END A_N
   PIN Y_N
@@ -95,9 +95,9 @@ MACRO requal_buf_2
         RECT 6.050 17.310 11.775 17.690 ;
         RECT 8.075 15.970 11.775 17.310 ;
       LAYER Metal2 ;
-        RECT 6.100 17.690 6.380 18.200 ;
+        RECT 6.100 17.690 6.380 18.500 ;
         RECT 6.050 17.310 6.430 17.690 ;
-        RECT 6.100 16.800 6.380 17.310 ;
+        RECT 6.100 16.500 6.380 17.310 ;
     END
   END Y_N
   PIN Y
@@ -110,9 +110,9 @@ MACRO requal_buf_2
         RECT 17.025 17.310 22.750 17.690 ;
         RECT 17.025 15.970 20.725 17.310 ;
       LAYER Metal2 ;
-        RECT 22.420 17.690 22.700 18.200 ;
+        RECT 22.420 17.690 22.700 18.500 ;
         RECT 22.370 17.310 22.750 17.690 ;
-        RECT 22.420 16.800 22.700 17.310 ;
+        RECT 22.420 16.500 22.700 17.310 ;
     END
   END Y
   OBS

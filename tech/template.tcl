@@ -20,7 +20,7 @@ namespace eval requal {
     variable cell ""
     variable width 0
 
-    namespace export begin rails ties place rect erase_rect pin name_net
+    namespace export begin rails ties place rect erase_rect pin name_net signal_pin
     namespace export hwire vwire polycont via1 via2 devices finish ntap
 }
 
@@ -61,6 +61,21 @@ proc requal::pin {name layer x1 y1 x2 y2 direction use} {
     magic::port make
     magic::port class $direction
     magic::port use $use
+}
+
+# A signal pin: a Metal2 bar 0.28 um wide and 2 um long, centred on a
+# 0.48 um grid line at x, reached at height y by a Metal1 wire from x_from.
+proc requal::signal_pin {name x y x_from width direction} {
+    variable site_width
+    set tracks [expr {$x / $site_width}]
+    if {abs($tracks - round($tracks)) > 1e-6} {
+        fail "$requal::cell: pin $name at x = $x is not on the $site_width um grid"
+    }
+    hwire metal1 $x_from $x $y $width
+    rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via1 $x $y
+    pin $name metal2 [expr {$x - 0.14}] [expr {$y - 1.0}] [expr {$x + 0.14}] [expr {$y + 1.0}] \
+        $direction signal
 }
 
 # a label on a rectangle that is already drawn, with no port

@@ -45,6 +45,17 @@ test template-2.2 {a rectangle one grid step wide is drawn} -body {
         puts done}
 } -match glob -result {0 *done*}
 
+test template-2.3 {a signal pin on the 0.48 um grid is drawn} -body {
+    run_template {begin case_cell 10
+        signal_pin A 2.4 12.0 1.0 0.24 input
+        puts done}
+} -match glob -result {0 *done*}
+
+test template-2.4 {a signal pin 5 nm off the grid fails and names the pin} -body {
+    run_template {begin case_cell 10
+        signal_pin A 2.405 12.0 1.0 0.24 input}
+} -match glob -result {1 *case_cell: pin A at x = 2.405 is not on the 0.48 um grid*}
+
 test template-3.1 {a device that was never generated fails with the command to run} -body {
     run_template {devices {nokit_device}}
 } -match glob -result {1 *device nokit_device has no GDS*make devices*}

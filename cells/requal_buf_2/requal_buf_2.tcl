@@ -51,12 +51,8 @@ place npn13G2_2x1 Q2 17.95 $pair_y
 rect metal2 8.075 14.165 20.725 15.72
 
 # bases to the input pins
-hwire metal1 4.13 8.1 13.81 0.24
-via1 4.32 13.81
-pin A metal2 4.18 12.8 4.46 14.8 input signal
-hwire metal1 20.7 24.67 13.81 0.24
-via1 24.48 13.81
-pin A_N metal2 24.34 12.8 24.62 14.8 input signal
+signal_pin A 4.32 13.81 8.1 0.24 input
+signal_pin A_N 24.48 13.81 20.7 0.24 input
 
 # loads from VCC to the collectors, and the output pins
 place rppd_w3_l1p5 R1 8.425 19.3
@@ -67,12 +63,8 @@ foreach x {8.075 17.025} {
 foreach x {8.445 17.395} {
     rect metal1 $x 20.93 [expr {$x + 2.96}] 24.1
 }
-hwire metal1 6.05 8.2 17.5 0.38
-via1 6.24 17.5
-pin Y_N metal2 6.1 16.8 6.38 18.2 output signal
-hwire metal1 20.6 22.75 17.5 0.38
-via1 22.56 17.5
-pin Y metal2 22.42 16.8 22.7 18.2 output signal
+signal_pin Y_N 6.24 17.5 8.2 0.38 output
+signal_pin Y 22.56 17.5 20.6 0.38 output
 
 # internal nets
 name_net TD metal1 14.4 6.4
