@@ -1,6 +1,6 @@
 # REQUAL build: netlists, devices, layouts, extraction, views, sign-off.
 # Everything is written under build/; `make update` copies the built
-# views that are committed (LEF) into lef/.
+# views that are committed (LEF, Liberty, Verilog models) into the tree.
 
 SHELL := /bin/bash
 .SUFFIXES:
@@ -21,8 +21,11 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 LEFS = $(CELLS:%=build/lef/%.lef)
 DEVICES = build/gds/dev/devices.done
+CORNERS = tt ss ff
+LIBS = $(CORNERS:%=build/lib/requal_%.lib)
+CHARACTERISED = build/lib/characterised.done
 
-.PHONY: all check netlists devices layouts extract views signoff test update datasheets clean
+.PHONY: all check netlists devices layouts extract views liberty signoff test update datasheets clean
 
 all: signoff
 
@@ -85,17 +88,31 @@ build/lef/%.lef: build/gds/%.gds tech/lef.tcl tech/template.tcl | check
 	$(MAGIC) tech/lef.tcl $* $< $@ $(PINS_$*) < /dev/null > build/lef/$*.log 2>&1 || { cat build/lef/$*.log; exit 1; }
 	@[ -f $@ ] || { cat build/lef/$*.log; echo "make: no LEF written for $*"; exit 1; }
 
-signoff: $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LEFS)
+# Liberty at every corner and the Verilog models, by our characteriser
+liberty: $(CHARACTERISED)
+
+$(CHARACTERISED): $(EXTRACTED) $(LEFS) $(wildcard char/*.tcl) \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).v) $(CONFIG) signoff/requal.limits.toml | check
+	@mkdir -p $(@D)
+	@rm -f $@
+	tclsh char/characterise.tcl -corners "$(CORNERS)" -out build/lib -models build/verilog \
+		-work build/char
+	@touch $@
+
+signoff: $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LEFS) $(CHARACTERISED)
 	signoff run $(CONFIG)
 
-# our own tests, then the sign-off
-test: | check
+# our own tests, then the sign-off; some tests read the built Liberty
+test: $(CHARACTERISED) | check
 	tclsh tests/all.tcl
 	$(MAKE) signoff
 
 # committed copies of the built views
-update: $(LEFS)
+update: $(LEFS) $(CHARACTERISED)
 	cp $(LEFS) lef/
+	mkdir -p lib
+	cp $(LIBS) lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell/$$cell.v cells/$$cell/$$cell.v; done
 
 # datasheets from the last sign-off run
 datasheets:

@@ -15,6 +15,10 @@ module requal_buf_2 (
     assign Y_N = A_N;
 
     // begin generated specify (char/)
-    // The characteriser writes this part.
+    // Written by char/characterise.tcl from the requal_tt Liberty, slew 25 ps and load 20 fF.
+    specify
+        (A => Y) = (0.0042, 0.0060);
+        (A_N => Y_N) = (0.0042, 0.0060);
+    endspecify
     // end generated specify
 endmodule

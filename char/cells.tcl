@@ -1,0 +1,67 @@
+# Cells of the Liberty views and what the characteriser measures of each
+
+namespace eval cells {
+    # L0 drive levels: high at VCC, low one swing below
+    variable swing 0.3
+
+    # table grid: input transition 20% to 80% of swing (ps), load on each output (fF)
+    variable slews {5 25 100}
+    variable loads {5 20 60}
+
+    # kind bias: supply current and pin directions, no timing
+    # kind fill: no Liberty, its Verilog model copied
+    # kind pair: one differential input pair, each output a copy of one input
+    variable cells {
+        requal_bias {
+            kind bias
+            outputs {VBN}
+        }
+        requal_buf_2 {
+            kind pair
+            inputs {A A_N}
+            functions {Y A Y_N A_N}
+        }
+        requal_fill_1 {
+            kind fill
+        }
+        requal_fill_8 {
+            kind fill
+        }
+    }
+}
+
+# grid in increasing order, whatever order it is written in
+proc cells::grid {} {
+    variable slews
+    variable loads
+    return [list [lsort -real -unique $slews] [lsort -real -unique $loads]]
+}
+
+proc cells::names {} {
+    variable cells
+    return [dict keys $cells]
+}
+
+proc cells::get {cell key} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "no cell $cell in the characteriser's list"
+    }
+    if {![dict exists $cells $cell $key]} {
+        error "cell $cell has no $key"
+    }
+    return [dict get $cells $cell $key]
+}
+
+proc cells::kind {cell} {
+    return [get $cell kind]
+}
+
+# {input output} pairs of the timing arcs, in the order of the functions
+proc cells::arcs {cell} {
+    set arcs {}
+    foreach {output input} [get $cell functions] {
+        lappend arcs [list $input $output]
+    }
+    return $arcs
+}

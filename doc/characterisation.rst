@@ -1,0 +1,96 @@
+Characterisation
+================
+
+The timing views of the library come from our own characteriser,
+char/characterise.tcl. It simulates the netlist that ``signoff extract``
+writes for each cell (build/extracted/CELL.spice), because that is the
+netlist the sign-off simulates again, and it uses the kit's models at the
+corners of the locked specification. ``make liberty`` runs it and writes
+build/lib/requal_tt.lib, requal_ss.lib and requal_ff.lib and the Verilog
+models under build/verilog/. ``make update`` copies them into lib/ and
+cells/, and the sign-off's rebuilt check compares the two.
+
+How a cell is run
+-----------------
+
+Every run places requal_bias around the cell, with exactly the fixture lines
+of signoff/requal.toml, so that the tail currents come from the real bias and
+not from an ideal source. The cell under test has its own 0 V source in VCC,
+so its supply current is kept apart from the bias cell's.
+
+An input pair is driven by two straight ramps that switch together, from
+VCC − 0.3 V to VCC and back, and each output carries the table's load. Each
+edge is its own transient, started from the operating point of the state
+before it. The pair's HBTs heat themselves (the model's thermal time
+constant is about 5 ns for Nx = 2), so a run that holds both edges gives the
+second edge the temperatures of the first state. In a trial of that kind the
+delay of Y_N rising at 100 ps input slew and 5 fF came out at −0.07 ps,
+against 2.86 ps from a settled start, which is what the sign-off simulates.
+A cell that toggles at speed sits between the two, so the tables are the
+settled case and not a bound.
+
+The characteriser runs ngspice in batch mode, one thread a run, in one
+folder for each worker (build/char/workerN), with as many workers as cores.
+The seed is fixed. A run that fails, or a figure that does not resolve,
+stops the whole characterisation with the cell, arc, corner and grid point.
+
+Figures
+-------
+
++---------------------+---------------------------------------------------------+
+| figure              | definition                                              |
++=====================+=========================================================+
+| delay               | input at the middle of its drive levels to output at    |
+|                     | the middle of its own settled levels                    |
++---------------------+---------------------------------------------------------+
+| slew                | output from 20% to 80% of its own settled swing         |
++---------------------+---------------------------------------------------------+
+| input slew (index)  | 20% to 80% of the 0.3 V drive, so the ramp lasts the    |
+|                     | slew over 0.6                                           |
++---------------------+---------------------------------------------------------+
+| pin capacitance     | charge from the input source over the 0.3 V step, with  |
+|                     | the settled base current taken out, mean over the grid  |
++---------------------+---------------------------------------------------------+
+| leakage             | the cell's own static supply power in each input state  |
+|                     | (cell_leakage_power is their mean)                      |
++---------------------+---------------------------------------------------------+
+| energy              | supply charge beyond the settled currents of the two    |
+|                     | states, times VCC, over 0.6 ns from the edge; each      |
+|                     | output of a pair carries half of the cell's edge        |
++---------------------+---------------------------------------------------------+
+| requal_bias leakage | the fixture's supply power, mean over all runs          |
++---------------------+---------------------------------------------------------+
+
+The grid is 5, 25 and 100 ps of input slew by 5, 20 and 60 fF of load, so a
+requal_buf_2 input (about 16 fF) and a fanout of three lie inside it. Every
+input has a max_transition of 100 ps and every output a max_capacitance of
+60 fF. Units are ps, fF, uW and fJ.
+
+Liberty holds the bias cell with its pin and supply and no timing, because
+OpenROAD places it. The fill cells are left out. Their VBN pin holds no
+signal, and the sign-off would ask Liberty for it.
+
+The Verilog specify delays are the middle grid point (25 ps, 20 fF) of the
+typical Liberty, written between the generated-part markers of each model.
+
+Energy of a CML cell
+--------------------
+
+A CML cell draws a constant tail current, so its energy an edge is close to
+zero and can be negative. The sign-off's energy item cannot judge it (see
+the ``tool:`` row in signoff/pending). Our tests run the characteriser on an
+ideal stand-in, a 2 mA switch into 150 ohm loads with 30 fF inside on Y only,
+where an edge that raises Y must draw VCC × 30 fF × 0.3 V = 22.5 fJ and one
+that lowers it must give the same back. The same run checks the delays
+against 0.69 RC, the slews against ln(4) RC, the pin capacitance and the
+leakage. For requal_buf_2 itself the tests compare the built Liberty with
+hand calculations of the load delay, the supply current and the pin
+capacitance from the kit's models, and the rising and falling delays with a
+second simulation.
+
+Run size
+--------
+
+Each grid point of a pair cell is one ngspice run holding both edges. For
+requal_buf_2 that is 9 runs a corner, 27 in all. ``make liberty`` took 29 s
+with 8 workers on the development machine (about 7 s of CPU a run).

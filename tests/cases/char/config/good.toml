@@ -1,0 +1,12 @@
+include = "good.limits.toml"
+
+[[cell]]
+name = "requal_buf_2"
+fixture = "xbias VBN VCC VEE requal_bias\n.nodeset v(xbias.a)=0.74"
+
+[[corner]]
+name = "tt"
+lib = ["lib/requal_tt.lib"]
+
+[spice]
+options = "method=gear reltol=1e-4"

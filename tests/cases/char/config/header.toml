@@ -1,0 +1,4 @@
+include = "good.limits.toml"
+
+[[corner]
+name = "tt"

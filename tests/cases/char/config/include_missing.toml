@@ -1,0 +1,1 @@
+include = "missing.limits.toml"

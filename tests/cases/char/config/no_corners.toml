@@ -1,0 +1,4 @@
+kind = "cells"
+
+[[cell]]
+name = "requal_buf_2"

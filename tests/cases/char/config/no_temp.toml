@@ -1,0 +1,1 @@
+include = "no_temp.limits.toml"

@@ -1,0 +1,5 @@
+include = "good.limits.toml"
+
+[[corner]]
+name = "tt"
+voltage = 2.4

@@ -1,0 +1,5 @@
+include = "good.limits.toml"
+
+[[corner]]
+name = "tt"
+vdd = 2.5 V

@@ -1,0 +1,14 @@
+# stand-in configuration for the characteriser's tests
+include = "signoff/requal.limits.toml"
+
+[[cell]]
+name = "requal_buf_2"
+ports = "A A_N Y Y_N VBN VCC VEE"
+fixture = "xbias VBN VCC VEE requal_bias"
+
+[[corner]]
+name = "tt"
+lib = ["lib/requal_tt.lib"]
+
+[spice]
+options = "method=gear reltol=1e-4"

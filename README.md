@@ -8,11 +8,11 @@ The supply is 2.5 V (2.375 V to 2.625 V) with the substrate as VEE. Every signal
 
 | cell | function | state |
 |---|---|---|
-| requal_bias | tail reference for the VBN rail | built; drawn checks and specification rows pass |
-| requal_buf_2 | CML buffer, 2 mA tail | built; drawn checks and specification rows pass, timing views pending |
+| requal_bias | tail reference for the VBN rail | built; drawn checks and specification rows pass; in Liberty with its supply and no timing |
+| requal_buf_2 | CML buffer, 2 mA tail | built; drawn checks, specification rows, logic, Liberty and arcs pass, energy items open |
 | requal_fill_1, requal_fill_8 | rails and bias rail only | built; drawn checks pass |
 
-The other cells of the plan are listed, with what is missing, in the pending list (see below). Each cell has its schematic, layout script and Verilog model in cells/CELL/, its LEF in lef/ and its datasheet in doc/cells/.
+The other cells of the plan are listed, with what is missing, in the pending list (see below). Each cell has its schematic, layout script and Verilog model in cells/CELL/, its LEF in lef/ and its datasheet in doc/cells/. The Liberty files of the three corners are in lib/.
 
 ## Building
 
@@ -23,10 +23,10 @@ Two commands do everything on a fresh machine:
     make          # builds every view and runs the sign-off
     make test     # our own tests, then the sign-off
 
-`make` exports the netlists from the schematics, draws the kit's devices, runs the layout scripts, extracts, writes the LEF views and then runs `signoff run signoff/requal.toml`. Every step writes under build/. `make update` copies the built LEF files into lef/, and `make datasheets` writes doc/cells/ from the last sign-off run.
+`make` exports the netlists from the schematics, draws the kit's devices, runs the layout scripts, extracts, writes the LEF views, characterises the extracted cells into Liberty and Verilog delays (char/characterise.tcl, as many ngspice workers as cores) and then runs `signoff run signoff/requal.toml`. Every step writes under build/. `make update` copies the built LEF, Liberty and Verilog models into lef/, lib/ and cells/, and `make datasheets` writes doc/cells/ from the last sign-off run.
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It judges what the project has built: DRC, LVS and extraction of each layout, the LEF abstracts, the benches on the extracted netlists at every corner, and later the Liberty views and the routed block. Only a last line of `SIGNOFF PASS` is signed off. While items are still open, the run ends in `SIGNOFF OPEN`.
+`signoff` is a tool the project needs. It judges what the project has built: DRC, LVS and extraction of each layout, the LEF abstracts, the Verilog and Liberty views against fresh simulations, the benches on the extracted netlists at every corner, and later the routed block. Only a last line of `SIGNOFF PASS` is signed off. While items are still open, the run ends in `SIGNOFF OPEN`.
 
 Every open item is listed in signoff/pending, with its reason. That list also holds every cell, specification row and fault of the plan that is not built yet, under keys of the form `plan:...`, so it is empty only when the library is complete. The specification itself is signoff/requal.limits.toml, a locked copy that is never edited here.
