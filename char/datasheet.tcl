@@ -17,6 +17,42 @@ proc number {text} {
     scan $text %g
 }
 
+# Three significant figures in plain decimals (1.02, 313, 1400, 0.000123),
+# or more where rounding would move a value onto the other side of a limit
+# (399.96 against a minimum of 400). The run's own files keep the full value.
+proc significant {text {limits {}}} {
+    set value [number $text]
+    if {$value == 0} {
+        return 0
+    }
+    for {set figures 3} {$figures < 15} {incr figures} {
+        set printed [rounded $value $figures]
+        set moved 0
+        foreach {kind limit} $limits {
+            set printed_value [number $printed]
+            if {($kind eq "min" && ($value < $limit) != ($printed_value < $limit))
+                    || ($kind eq "max" && ($value > $limit) != ($printed_value > $limit))} {
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            return $printed
+        }
+    }
+    return $text
+}
+
+proc rounded {value figures} {
+    set digits [expr {int(floor(log10(abs($value))))}]
+    set scale [expr {10.0 ** ($digits - $figures + 1)}]
+    set result [expr {round($value / $scale) * $scale}]
+    set digits [expr {int(floor(log10(abs($result))))}]
+    if {$digits >= $figures - 1} {
+        return [format %.0f $result]
+    }
+    return [format %.*f [expr {$figures - 1 - $digits}] $result]
+}
+
 proc fail {message} {
     global program part
     if {[info exists part]} {
@@ -414,7 +450,7 @@ proc table_lines {placeholder path number} {
     }]]
     set columns {}
     set header {}
-    foreach {key title} {corner Corner temp "Temperature (°C)" vdd "Supply (V)"} {
+    foreach {key title} {corner Corner temp "Temperature (\u00b0C)" vdd "Supply (V)"} {
         if {[dict exists [lindex $points 0] $key]} {
             lappend columns $key
             lappend header $title
@@ -436,7 +472,13 @@ proc table_lines {placeholder path number} {
         set cells [lmap key $columns {dict get $point $key}]
         foreach name $names {
             set entries [dict get $values $name [dict get $point key]]
-            lappend cells [join [lmap entry $entries {dict get $entry value}] ", "]
+            set limits {}
+            foreach kind {min max} {
+                if {[dict exists $spec $name $kind]} {
+                    lappend limits $kind [number [dict get $spec $name $kind]]
+                }
+            }
+            lappend cells [join [lmap entry $entries {significant [dict get $entry value] $limits}] ", "]
         }
         lappend body $cells
     }

@@ -28,6 +28,7 @@ proc read_text {path} {
     if {[catch {open $path r} stream]} {
         error "cannot read $path: $stream"
     }
+    fconfigure $stream -encoding utf-8
     set text [read $stream]
     close $stream
     return $text
@@ -78,6 +79,7 @@ proc assemble {name deck stub parameters vdd} {
 proc write_deck {directory lines} {
     set path [file join $directory run.sp]
     set stream [open $path w]
+    fconfigure $stream -encoding utf-8
     puts $stream [join $lines \n]
     close $stream
     return $path
@@ -391,6 +393,7 @@ proc stand_ins {name cell} {
     file mkdir $directory
     set path [file join $directory $name.sp]
     set stream [open $path w]
+    fconfigure $stream -encoding utf-8
     puts $stream [string trimright [read_text $stub] \n]
     puts $stream [string trimright [read_text $cell] \n]
     close $stream
@@ -512,5 +515,27 @@ test benches-5.14 {bias stand-in alone, with no requal_buf_2, fails} -body {
 test benches-5.15 {missing requal_buf_2 stand-in fails} -body {
     buffer_bench buffer_nosuch [file join $cases nosuch.sp]
 } -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
+
+# buffer_rate.sp: bisection
+# The stand-in's outputs swing IR tanh(T / 4RC) peak to peak for a square wave of
+# current, so 150 mV of 300 mV needs T = 4 RC atanh(0.5) and the highest rate is
+# 1 / (2.197 RC): 60.7 GHz for 150 ohm and 50 fF, where the bench finds 59.7 GHz
+# because the cell's input crosses in a finite time. With 10 fF every rate up to
+# 100 GHz passes, and with 300 fF (10.1 GHz) none does.
+
+set rate [file join $benches buffer_rate.sp]
+set rate_stub [file join $cases rate_stub.sp]
+
+foreach {case load expected tolerance} {
+    4.1 50f  60.7 1.5
+    4.2 10f  100  0
+    4.3 300f 0    0
+} {
+    test benches-$case "fmax_ghz with $load on each output" -body {
+        set figures [bench rate_$load $rate $rate_stub load=$load]
+        set fmax [dict get $figures fmax_ghz]
+        list [near $fmax $expected $tolerance] $fmax
+    } -match glob -result {1 *}
+}
 
 cleanupTests

@@ -16,6 +16,7 @@ source [file join $root char views.tcl]
 
 proc read_text {path} {
     set channel [open $path r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     return $text
@@ -24,6 +25,7 @@ proc read_text {path} {
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel $text
     close $channel
 }

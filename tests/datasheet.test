@@ -134,9 +134,9 @@ foreach {number name} {2 sort.csv 3 sort_reversed.csv} {
             lrange $row 0 2
         }
     } -match list -result {
-        {tt -40 0.71} {tt 27 0.72} {tt 125 0.73}
-        {ss -5 0.81} {ss 5 0.82} {ss 125 0.83}
-        {ff -40 0.91} {ff 0 0.92} {ff 125 0.93}
+        {tt -40 0.710} {tt 27 0.720} {tt 125 0.730}
+        {ss -5 0.810} {ss 5 0.820} {ss 125 0.830}
+        {ff -40 0.910} {ff 0 0.920} {ff 125 0.930}
         {Limit at most}
     }
 }
@@ -148,20 +148,20 @@ test datasheet-1.4 {supply ascending within one corner and temperature} -body {
     }]
 } -result {0 {} {{tt 27 2.375} {tt 27 2.5} {tt 27 2.625} {Limit 400 to}}}
 
-test datasheet-1.5 {a value just under a limit is printed as given} -body {
+test datasheet-1.5 {three significant figures, more where rounding would cross a limit} -body {
     lassign [run_case near -csv near_limit.csv -template one.rst.in] status message
     set printed [lmap row [lrange [table_rows [output near] bias_unit_current] 0 end-1] {
         lindex $row 3
     }]
     list $status $message $printed [expr {[lindex $printed 0] < 400}]
-} -result {0 {} {399.96 400.04 599.9999 600.00001} 1}
+} -result {0 {} {399.96 400 600 600.00001} 1}
 
 # A row printed twice a point (both outputs of a differential cell) is named
 # ROW/2 in the template, and both values share the cell in CSV order.
 test datasheet-1.7 {ROW/2 prints both values of a point in CSV order} -body {
     lassign [run_case two -csv two_values.csv -template two_values.rst.in] status message
     list $status $message [lrange [lindex [table_rows [output two] bias_unit_current] 0] 0 4]
-} -result {0 {} {tt -40 2.375 491.5558, 490.0558}}
+} -result {0 {} {tt -40 2.375 492, 490}}
 
 test datasheet-1.8 {ROW/2 with a third value at a point fails} -body {
     fails three {values\.csv:26: value 3 for bias_unit_current at tt temp=-40 vdd=2\.375, the template expects 2} \

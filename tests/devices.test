@@ -15,6 +15,7 @@ file mkdir $work [file join $work tmp]
 # prints one line per GDS file: name, top cells, cell count, dbu, bounding box in um
 set reader [file join $work gdsinfo.py]
 set stream [open $reader w]
+fconfigure $stream -encoding utf-8
 puts $stream {import glob, os, pya
 for path in sorted(glob.glob(os.path.join(directory, "*.gds"))):
     layout = pya.Layout()

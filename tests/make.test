@@ -79,9 +79,11 @@ test make-2.1 {a layout script that fails leaves no GDS behind} -setup {
     set tree [copy_tree broken]
     set cell [file join $tree cells requal_bias requal_bias.tcl]
     set channel [open $cell r]
+    fconfigure $channel -encoding utf-8
     set script [read $channel]
     close $channel
     set channel [open $cell w]
+    fconfigure $channel -encoding utf-8
     puts -nonewline $channel [string map {"\nfinish\n" "\nrect metal1 1 1 0 0\nfinish\n"} $script]
     close $channel
 } -body {
