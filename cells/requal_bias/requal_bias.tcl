@@ -28,11 +28,16 @@ place npn13G2_1x1 Q1 5.0 $hbt_y
 place npn13G2_2x1 Q3 12.05 $hbt_y
 place npn13G2_8x1 Q2 21.0 $hbt_y
 
-# emitters to VEE through Metal2
+# emitters to VEE through Metal2 and Metal1 pads on the rail
+# The cuts and the Metal2 stop 0.26 um above the rail band, more than the
+# Via1 and Metal2 spacing, because the power grid can put its own vias at
+# the edge of the rail.
+set cut_y 1.65
 foreach {x1 x2} {4.3 5.7  11.3 14.55  20.3 34.65} {
-    rect metal2 $x1 0.3 $x2 4.2
+    rect metal1 $x1 1.0 $x2 1.84
+    rect metal2 $x1 1.46 $x2 4.2
     for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.2} {set x [expr {$x + 0.8}]} {
-        via1 $x 0.6
+        via1 $x $cut_y
     }
 }
 
@@ -89,8 +94,9 @@ foreach y {9.6 11.0} {
 vwire metal2 3.4 6.5 17.45 $w2
 vwire metal2 13.0 6.5 13.45 $w2
 vwire metal2 35.78 6.5 12.4 $w2
-vwire metal2 40.1 0.6 13.1 $w2
-via1 40.1 0.6
+vwire metal2 40.1 $cut_y 13.1 $w2
+rect metal1 39.91 1.0 40.29 1.84
+via1 40.1 $cut_y
 
 # VBN: P3 drain down to the Metal3 rail
 vwire metal2 39.0 3.0 16.0 $w2
