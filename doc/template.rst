@@ -34,6 +34,37 @@ the layout scripts.
 +----------------------+------------------------------------------------------+
 | rows                 | flipped every other row, sharing VCC or VEE          |
 +----------------------+------------------------------------------------------+
+| rail bands           | no Via1, Via2 or Via3 cut in the VCC and VEE bands   |
+|                      | (the 1.2 um of each rail), no Via3 cut in the VBN    |
+|                      | band (the 0.6 um of the bias rail)                   |
++----------------------+------------------------------------------------------+
+
+Rail bands
+----------
+
+A block's power grid drops a via array wherever a strap crosses a rail,
+and the straps can cross a row anywhere along it. A cut of our own in a
+band would then sit next to the grid's vias, so the bands are kept free of
+the cuts listed above. A cell reaches a rail on Metal1 and puts its cuts
+above the band. requal_bias, for example, brings its emitters down on
+Metal2 to Metal1 pads on the VEE rail, with its Via1 cuts and its Metal2
+starting 0.26 um above the band. That margin matters because a cut just
+outside a band can still be closer than the Via1 spacing to a grid via at
+the edge of the rail.
+
+The template enforces the rule. requal::rect refuses a Via1, Via2 or Via3
+cut, under any of Magic's names for it, whose square touches a band, and
+requal::finish scans the whole layout, devices included, before it writes
+the GDS. Either one stops the script with a message that names the cell,
+the cut and the band. A cut whose edge lies exactly on a band edge counts
+as inside, so the nearest cut that passes is one grid step (5 nm) away.
+The VCC and VEE bands continue past the cell edge, because a flipped row
+shares the rail with the cell beyond it.
+
+The LEF of a cell shows VCC and VEE as their rails alone, and the rest of
+the supply wiring under OBS. pdngen takes the width of its follow pins from
+the narrowest shape of a supply pin, so a short piece of internal wiring
+on the pin would otherwise set it.
 
 Devices
 -------

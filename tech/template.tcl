@@ -16,6 +16,13 @@ namespace eval requal {
     variable tie_inset 0.36
     variable cut_inset 0.1
 
+    # Rail bands and the cuts they refuse. The VCC and VEE bands run on
+    # past the cell edge, where a flipped row shares the rail.
+    variable bands [list \
+        VEE -Inf $rail_width {Via1 Via2 Via3} \
+        VCC [expr {$height - $rail_width}] Inf {Via1 Via2 Via3} \
+        VBN [expr {$bias_centre - $bias_width / 2.0}] [expr {$bias_centre + $bias_width / 2.0}] {Via3}]
+
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell ""
     variable width 0
@@ -43,8 +50,81 @@ proc requal::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         fail "empty $layer rectangle $x1 $y1 $x2 $y2 in $requal::cell"
     }
+    set cut [cut_name $layer]
+    if {$cut ne ""} {
+        check_cut $cut [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
+}
+
+# Via1 to Via3 by Magic's own type name, so that an alias (m2c, v1) is
+# caught too; an empty result for any other layer
+proc requal::cut_name {layer} {
+    set type [tech layers $layer]
+    foreach level {1 2 3} {
+        if {$type ne "" && $type eq [tech layers via$level]} {
+            return Via$level
+        }
+    }
+    return ""
+}
+
+# numbers for messages, without float noise
+proc requal::show {args} {
+    return [join [lmap value $args {format %g $value}] " "]
+}
+
+proc requal::band_text {low high} {
+    if {$low == -Inf} {
+        return "y up to [show $high] um"
+    }
+    if {$high == Inf} {
+        return "y from [show $low] um"
+    }
+    return "y [show $low] to [show $high] um"
+}
+
+# A cut whose square touches a band, even along its edge only, is in it.
+# The power grid drops its via arrays anywhere along a rail.
+proc requal::check_cut {cut x1 y1 x2 y2} {
+    variable bands
+    variable cell
+    variable grid
+    set tolerance [expr {$grid / 10.0}]
+    foreach {band low high cuts} $bands {
+        if {$cut in $cuts && $y1 <= $high + $tolerance && $y2 >= $low - $tolerance} {
+            fail "$cell: $cut cut at [show $x1 $y1 $x2 $y2] is in the $band rail band ([band_text $low $high])"
+        }
+    }
+}
+
+# Every cut in the layout, devices and direct paint included. Magic's
+# selection skips a cut that only touches the search box, so each box
+# reaches one grid step past its band.
+proc requal::check_bands {} {
+    variable bands
+    variable cell
+    variable grid
+    select top cell
+    expand
+    lassign [box values] left bottom right top
+    foreach {band low high cuts} $bands {
+        set y1 [expr {max($low, $bottom) - $grid}]
+        set y2 [expr {min($high, $top) + $grid}]
+        if {$y2 <= $y1} {
+            continue
+        }
+        foreach cut $cuts {
+            box [um [expr {$left - $grid}]] [um $y1] [um [expr {$right + $grid}]] [um $y2]
+            select area [string tolower $cut]
+            if {[lindex [what -list] 0] ne ""} {
+                fail "$cell: $cut cut within [show {*}[select bbox]] is in the $band rail band ([band_text $low $high])"
+            }
+            select clear
+        }
+    }
+    select top cell
 }
 
 proc requal::erase_rect {layer x1 y1 x2 y2} {
@@ -201,6 +281,7 @@ proc requal::finish {} {
     variable cell
     variable root
     load $cell
+    check_bands
     select top cell
     file mkdir [file join $root build gds]
     set gds [file join $root build gds $cell.gds]

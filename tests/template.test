@@ -60,4 +60,162 @@ test template-3.1 {a device that was never generated fails with the command to r
     run_template {devices {nokit_device}}
 } -match glob -result {1 *device nokit_device has no GDS*make devices*}
 
+# Run template calls one by one in a cell of 20 sites, with requal::fail
+# raising an error; returns "drawn" or the message of each call.
+proc draw_each {calls {setup ""}} {
+    set body "proc requal::fail {message} {error \$message}\n$setup\n"
+    append body "begin case_cell 20\n"
+    append body "foreach call [list $calls] {\n"
+    append body {    if {[catch $call message]} {puts "result: $message"} else {puts "result: drawn"}}
+    append body "\n}"
+    lassign [run_template $body] status output
+    set results {}
+    foreach line [split $output \n] {
+        if {[regexp {^result: (.*)$} $line -> result]} {
+            lappend results $result
+        }
+    }
+    if {$status != 0 || [llength $results] != [llength $calls]} {
+        return [list error $output]
+    }
+    return $results
+}
+
+# "in" for a refused cut, "out" for a drawn one
+proc band_sides {calls {setup ""}} {
+    lmap result [draw_each $calls $setup] {
+        if {$result eq "drawn"} {
+            set result out
+        } elseif {[string match "*rail band*" $result]} {
+            set result in
+        }
+        set result
+    }
+}
+
+# A via1 or via2 square is 0.38 um, so a centre at c covers c - 0.19 to
+# c + 0.19. Each edge is tried one grid step inside, exactly on it and
+# one grid step outside.
+test template-4.1 {a cut in a rail band fails and names the cell, the cut and the band} -body {
+    run_template {begin case_cell 20
+        via1 2.0 1.39}
+} -match glob -result {1 *requal: case_cell: Via1 cut at 1.81 1.2 2.19 1.58 is in the VEE rail band (y up to 1.2 um)*}
+
+test template-4.2 {VEE band, inner edge at 1.2 um} -body {
+    band_sides {{via1 2.0 1.385} {via1 2.0 1.39} {via1 2.0 1.395}}
+} -result {in in out}
+
+test template-4.3 {VEE band, at and past the cell's bottom edge} -body {
+    band_sides {{via1 2.0 0.19} {via1 2.0 0.1} {via1 2.0 -0.5}}
+} -result {in in in}
+
+test template-4.4 {VCC band, inner edge at 24.0 um} -body {
+    band_sides {{via1 2.0 23.815} {via1 2.0 23.81} {via1 2.0 23.805}}
+} -result {in in out}
+
+test template-4.5 {VCC band, at and past the cell's top edge} -body {
+    band_sides {{via1 2.0 25.01} {via1 2.0 25.5}}
+} -result {in in}
+
+test template-4.6 {Via2 is refused in both supply bands, at their inner edges} -body {
+    band_sides {{via2 2.0 1.385} {via2 2.0 1.39} {via2 2.0 1.395}
+        {via2 2.0 23.815} {via2 2.0 23.81} {via2 2.0 23.805}}
+} -result {in in out in in out}
+
+test template-4.7 {Via3 is refused in both supply bands, at their inner edges} -body {
+    band_sides {{rect via3 1.8 1.195 2.18 1.575} {rect via3 1.8 1.2 2.18 1.58}
+        {rect via3 1.8 1.205 2.18 1.585} {rect via3 1.8 23.625 2.18 24.005}
+        {rect via3 1.8 23.62 2.18 24.0} {rect via3 1.8 23.615 2.18 23.995}}
+} -result {in in out in in out}
+
+test template-4.8 {VBN band, lower edge at 2.7 um} -body {
+    band_sides {{rect via3 1.8 2.325 2.18 2.705} {rect via3 1.8 2.32 2.18 2.7}
+        {rect via3 1.8 2.315 2.18 2.695}}
+} -result {in in out}
+
+test template-4.9 {VBN band, upper edge at 3.3 um} -body {
+    band_sides {{rect via3 1.8 3.295 2.18 3.675} {rect via3 1.8 3.3 2.18 3.68}
+        {rect via3 1.8 3.305 2.18 3.685}}
+} -result {in in out}
+
+test template-4.10 {the VBN band takes Via1 and Via2} -body {
+    band_sides {{via1 2.0 3.0} {via2 2.0 3.0}}
+} -result {out out}
+
+test template-4.11 {a cut drawn under a Magic alias is refused by its cut name} -body {
+    draw_each {{rect m2c 1.8 0.5 2.18 0.88} {rect m3c 1.8 0.5 2.18 0.88} {rect v3 1.8 2.8 2.18 3.18}}
+} -result [list \
+    {case_cell: Via1 cut at 1.8 0.5 2.18 0.88 is in the VEE rail band (y up to 1.2 um)} \
+    {case_cell: Via2 cut at 1.8 0.5 2.18 0.88 is in the VEE rail band (y up to 1.2 um)} \
+    {case_cell: Via3 cut at 1.8 2.8 2.18 3.18 is in the VBN rail band (y 2.7 to 3.3 um)}]
+
+test template-4.12 {a signal pin whose via lies in the VCC band fails} -body {
+    band_sides {{signal_pin A 2.4 23.9 1.0 0.24 input} {signal_pin B 4.32 23.8 3.0 0.24 input}}
+} -result {in out}
+
+test template-4.13 {metal and contacts may fill a band} -body {
+    band_sides {{rect metal1 0 0 9.6 1.2} {rect metal2 0 0 9.6 1.2} {rect metal3 0 24.0 9.6 25.2} {ties}}
+} -result {out out out out}
+
+# Paint straight into a fresh cell, past the template's own helpers, and
+# scan the cell as requal::finish does.
+set painted {
+    proc painted {layer x1 y1 x2 y2} {
+        begin case_cell 20
+        box [requal::um $x1] [requal::um $y1] [requal::um $x2] [requal::um $y2]
+        paint $layer
+        requal::check_bands
+    }
+}
+
+test template-5.1 {the scan finds a cut painted in a band and names it} -body {
+    draw_each {{painted via1 1.8 0.5 2.18 0.88}} $painted
+} -result {{case_cell: Via1 cut within 1.8 0.5 2.18 0.88 is in the VEE rail band (y up to 1.2 um)}}
+
+test template-5.2 {the scan at the supply bands' inner edges} -body {
+    band_sides {{painted via1 1.8 1.195 2.18 1.575} {painted via1 1.8 1.2 2.18 1.58}
+        {painted via1 1.8 1.205 2.18 1.585} {painted via2 1.8 23.625 2.18 24.005}
+        {painted via2 1.8 23.62 2.18 24.0} {painted via2 1.8 23.615 2.18 23.995}} $painted
+} -result {in in out in in out}
+
+test template-5.3 {the scan at both edges of the VBN band} -body {
+    band_sides {{painted via3 1.8 2.325 2.18 2.705} {painted via3 1.8 2.32 2.18 2.7}
+        {painted via3 1.8 2.315 2.18 2.695} {painted via3 1.8 3.295 2.18 3.675}
+        {painted via3 1.8 3.3 2.18 3.68} {painted via3 1.8 3.305 2.18 3.685}
+        {painted via2 1.8 2.8 2.18 3.18}} $painted
+} -result {in in out in in out out}
+
+test template-5.4 {the scan finds a cut inside a placed subcell} -body {
+    run_template {load case_device
+        units microns
+        box 0um 0um 0.38um 0.38um
+        paint via1
+        begin case_cell 20
+        box 2um 24.2um 2um 24.2um
+        getcell case_device child 0 0
+        requal::check_bands}
+} -match glob -result {1 *case_cell: Via1 cut within 2 24.2 2.38 24.58 is in the VCC rail band (y from 24 um)*}
+
+test template-5.5 {a cell with cuts only outside the bands passes the scan} -body {
+    run_template {begin case_cell 20
+        rails
+        ties
+        via1 2.0 1.395
+        via2 3.0 3.0
+        via1 4.0 23.805
+        requal::check_bands
+        puts "scan passed"}
+} -match glob -result {0 *scan passed*}
+
+test template-5.6 {finish refuses a band cut and writes no GDS} -setup {
+    set gds [file join $root build gds case_cell.gds]
+    file delete -force $gds
+} -body {
+    lassign [run_template {begin case_cell 20
+        box 2um 0.5um 2.38um 0.88um
+        paint via1
+        finish}] status output
+    list $status [regexp {case_cell: Via1 cut within .* VEE rail band} $output] [file exists $gds]
+} -result {1 1 0}
+
 cleanupTests
