@@ -5,8 +5,10 @@
 #
 # The cell gets the row properties and its pins' class and use, and Magic's
 # `lef write` puts all metal of each port net on the pin and every other
-# metal under OBS. The text is checked against the prBoundary and the row
-# template before it is renamed to OUTLEF, so OUTLEF is complete or absent.
+# metal under OBS. VCC and VEE are then cut back to their rails, with the
+# rest of the supply wiring under OBS. The text is checked against the
+# prBoundary and the row template before it is renamed to OUTLEF, so
+# OUTLEF is complete or absent.
 
 namespace eval lef {
     variable script [info script]
@@ -204,6 +206,233 @@ proc lef::check_text {cell text names width height {class CORE}} {
     }
 }
 
+# Rectangles of a LEF statement, in nm so that edges compare exactly
+proc lef::rectangle {cell owner line} {
+    if {![regexp {^\s+RECT (\S+) (\S+) (\S+) (\S+) ;$} $line -> x1 y1 x2 y2]} {
+        fail "$cell: unreadable line '[string trim $line]' in $owner"
+    }
+    set result {}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value]} {
+            fail "$cell: unreadable line '[string trim $line]' in $owner"
+        }
+        lappend result [expr {round($value * 1000)}]
+    }
+    lassign $result x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail "$cell: empty rectangle '[string trim $line]' in $owner"
+    }
+    return $result
+}
+
+proc lef::rect_line {x1 y1 x2 y2} {
+    format "        RECT %.3f %.3f %.3f %.3f ;" \
+        [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}] [expr {$x2 / 1000.0}] [expr {$y2 / 1000.0}]
+}
+
+# true if the rectangles (in nm) cover the area x1 y1 x2 y2 without a gap
+proc lef::covers {rectangles x1 y1 x2 y2} {
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    set clipped {}
+    foreach rectangle $rectangles {
+        lassign $rectangle left bottom right top
+        set left [expr {max($left, $x1)}]
+        set right [expr {min($right, $x2)}]
+        set bottom [expr {max($bottom, $y1)}]
+        set top [expr {min($top, $y2)}]
+        if {$left < $right && $bottom < $top} {
+            lappend clipped [list $left $bottom $right $top]
+            lappend xs $left $right
+            lappend ys $bottom $top
+        }
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set x [expr {([lindex $xs [expr {$i - 1}]] + [lindex $xs $i]) / 2.0}]
+        for {set j 1} {$j < [llength $ys]} {incr j} {
+            set y [expr {([lindex $ys [expr {$j - 1}]] + [lindex $ys $j]) / 2.0}]
+            set inside 0
+            foreach rectangle $clipped {
+                lassign $rectangle left bottom right top
+                if {$left < $x && $x < $right && $bottom < $y && $y < $top} {
+                    set inside 1
+                    break
+                }
+            }
+            if {!$inside} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Supply pins as their rails only. Magic puts every shape of the VCC and
+# VEE nets on the pin, and pdngen takes its follow-pin width from the
+# narrowest of them, so whatever lies outside the rail goes under OBS.
+proc lef::rails_only {cell text width} {
+    set rail [expr {round($requal::rail_width * 1000)}]
+    set height [expr {round($requal::height * 1000)}]
+    set width [expr {round($width * 1000)}]
+    set bands [dict create VEE [list 0 $rail] VCC [list [expr {$height - $rail}] $height]]
+
+    set output {}
+    set done {}
+    set obstructions {}
+    set moved {}
+    set state outside
+    foreach line [split $text \n] {
+        if {$state ni {outside end} && [string trim $line] eq ""} {
+            continue
+        }
+        switch -- $state {
+            outside {
+                if {[regexp {^  PIN (\S+)$} $line -> name] && [dict exists $bands $name]} {
+                    if {$name in $done} {
+                        fail "$cell: LEF has PIN $name twice"
+                    }
+                    set state header
+                    set kept [list $line]
+                    set shapes {}
+                } elseif {$line eq "  OBS"} {
+                    set state obstruction
+                    set layer ""
+                } elseif {$line eq "END $cell"} {
+                    foreach name {VCC VEE} {
+                        if {$name ni $done} {
+                            fail "$cell: LEF has no PIN $name"
+                        }
+                    }
+                    lappend output {*}[obstruction_lines $obstructions $moved] $line
+                    set state end
+                } else {
+                    lappend output $line
+                }
+            }
+            header {
+                if {$line eq "    PORT"} {
+                    set state port
+                    set layer ""
+                } elseif {$line eq "  END $name"} {
+                    fail "$cell: PIN $name has no PORT"
+                } else {
+                    lappend kept $line
+                }
+            }
+            port {
+                if {[regexp {^      LAYER (\S+) ;$} $line -> layer]} {
+                    continue
+                } elseif {$line eq "    END"} {
+                    set state closing
+                } elseif {$layer ne ""} {
+                    lappend shapes [list $layer {*}[rectangle $cell "PIN $name" $line]]
+                } else {
+                    fail "$cell: unreadable line '[string trim $line]' in PIN $name"
+                }
+            }
+            closing {
+                if {$line eq "    PORT"} {
+                    set state port
+                    set layer ""
+                } elseif {$line eq "  END $name"} {
+                    lassign [dict get $bands $name] low high
+                    set pieces [outside_rail $cell $name $shapes $width $low $high]
+                    dict for {layer rectangles} $pieces {
+                        dict lappend moved $layer {*}$rectangles
+                    }
+                    lappend output {*}$kept "    PORT" "      LAYER Metal1 ;" \
+                        [rect_line 0 $low $width $high] "    END" $line
+                    lappend done $name
+                    set state outside
+                } else {
+                    fail "$cell: unreadable line '[string trim $line]' in PIN $name"
+                }
+            }
+            obstruction {
+                if {[regexp {^      LAYER (\S+) ;$} $line -> layer]} {
+                    if {![dict exists $obstructions $layer]} {
+                        dict set obstructions $layer {}
+                    }
+                } elseif {$line eq "  END"} {
+                    set state outside
+                } elseif {$layer ne ""} {
+                    dict lappend obstructions $layer [rectangle $cell OBS $line]
+                } else {
+                    fail "$cell: unreadable line '[string trim $line]' in OBS"
+                }
+            }
+            end {
+                lappend output $line
+            }
+        }
+    }
+    if {$state ne "end"} {
+        fail "$cell: LEF has no END $cell"
+    }
+    return [join $output \n]
+}
+
+# A supply pin's shapes (LAYER X1 Y1 X2 Y2 in nm) that lie outside its
+# rail, by layer. Its Metal1 must cover the whole rail.
+proc lef::outside_rail {cell name shapes width low high} {
+    set metal1 {}
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq "Metal1"} {
+            lappend metal1 [lrange $shape 1 end]
+        }
+    }
+    if {![covers $metal1 0 $low $width $high]} {
+        set band [lmap value [list $width $low $high] {format %g [expr {$value / 1000.0}]}]
+        fail "$cell: $name has no Metal1 rail over the whole band\
+            (x 0 to [lindex $band 0] um, y [lindex $band 1] to [lindex $band 2] um)"
+    }
+
+    set pieces {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer ne "Metal1"} {
+            dict lappend pieces $layer [list $x1 $y1 $x2 $y2]
+            continue
+        }
+        if {$y1 < $low} {
+            dict lappend pieces Metal1 [list $x1 $y1 $x2 [expr {min($y2, $low)}]]
+        }
+        if {$y2 > $high} {
+            dict lappend pieces Metal1 [list $x1 [expr {max($y1, $high)}] $x2 $y2]
+        }
+        set bottom [expr {max($y1, $low)}]
+        set top [expr {min($y2, $high)}]
+        if {$bottom < $top && $x1 < 0} {
+            dict lappend pieces Metal1 [list $x1 $bottom [expr {min($x2, 0)}] $top]
+        }
+        if {$bottom < $top && $x2 > $width} {
+            dict lappend pieces Metal1 [list [expr {max($x1, $width)}] $bottom $x2 $top]
+        }
+    }
+    return $pieces
+}
+
+# the OBS section: the cell's own shapes, then the supply pieces
+proc lef::obstruction_lines {obstructions moved} {
+    dict for {layer rectangles} $moved {
+        dict lappend obstructions $layer {*}$rectangles
+    }
+    if {[dict size $obstructions] == 0} {
+        return {}
+    }
+    set lines [list "  OBS"]
+    dict for {layer rectangles} $obstructions {
+        lappend lines "      LAYER $layer ;"
+        foreach rectangle $rectangles {
+            lappend lines [rect_line {*}$rectangle]
+        }
+    }
+    lappend lines "  END"
+    return $lines
+}
+
 proc lef::main {} {
     variable part
     variable site
@@ -263,6 +492,7 @@ proc lef::main {} {
     set text [read $channel]
     close $channel
     regsub -line {^[ \t]*NOWIREEXTENSIONATPIN .*\n} $text {} text
+    set text [rails_only $cell $text [expr {$x2 - $x1}]]
 
     check_text $cell $text $names [expr {$x2 - $x1}] [expr {$y2 - $y1}] $class
     set channel [open $part w]

@@ -163,11 +163,9 @@ test lef-1.2 {good cell: pins in port order with direction and use} -body {
     {A INPUT SIGNAL}
 }
 
-# Rectangles read from tests/cases/lef/good.tcl and device.tcl. VCC holds
-# the rail, the Metal1 drop and the Metal2 stub behind the via (Magic
-# writes no cut for it). Pin A holds the device's Metal2, placed at 1.0 14.0,
-# split into Magic's horizontal strips. The Metal1 of the tie contacts
-# lies inside the VEE rail.
+# Rectangles read from tests/cases/lef/good.tcl and device.tcl. Pin A
+# holds the device's Metal2, placed at 1.0 14.0, split into Magic's
+# horizontal strips. VCC and VEE are their rails alone.
 test lef-1.3 {good cell: pin rectangles} -body {
     lsearch -all -inline -not [lef_shapes [read_text [file join $build good.lef]]] OBS*
 } -match list -result {
@@ -176,18 +174,21 @@ test lef-1.3 {good cell: pin rectangles} -body {
     {A Metal2 4.000 14.500 4.500 16.000}
     {VBN Metal3 0.000 2.700 9.600 3.300}
     {VCC Metal1 0.000 24.000 9.600 25.200}
-    {VCC Metal1 8.000 20.000 8.600 24.000}
-    {VCC Metal2 7.900 20.000 8.700 21.000}
     {VEE Metal1 0.000 0.000 9.600 1.200}
 }
 
-# The internal wire and the device's Metal1; no GatPoly and nothing on
-# Metal3 or Metal4, so routing over the cell stays open.
+# The internal wire, the device's Metal1 and the supply wiring off the
+# rails: the VEE drop above its rail, the VCC drop and the Metal2 stub
+# behind its via. No GatPoly and nothing on Metal3 or Metal4, so routing
+# over the cell stays open.
 test lef-1.4 {good cell: obstructions} -body {
     lsearch -all -inline [lef_shapes [read_text [file join $build good.lef]]] OBS*
 } -match list -result {
     {OBS Metal1 1.000 16.000 4.000 16.500}
     {OBS Metal1 2.000 10.000 6.000 10.500}
+    {OBS Metal1 3.000 1.200 3.200 3.000}
+    {OBS Metal1 8.000 20.000 8.600 24.000}
+    {OBS Metal2 7.900 20.000 8.700 21.000}
 }
 
 test lef-1.5 {good cell: no path in the LEF} -body {
@@ -350,5 +351,155 @@ test lef-4.6 {a failed run removes the LEF of an earlier run} -setup {
 } -body {
     lef_fails good [file join $build good.gds] $output {pin A has no direction}
 } -match glob -result {1 1 0 *}
+
+# A LEF of a cell of 20 sites as Magic writes it, with the VEE port's
+# shapes and the OBS section filled in by each test
+set sample {VERSION 5.7 ;
+MACRO sample
+  CLASS CORE ;
+  SIZE 9.600 BY 25.200 ;
+  PIN VCC
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 24.000 9.600 25.200 ;
+    END
+  END VCC
+  PIN VEE
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+@VEE@
+    END
+  END VEE
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal2 ;
+        RECT 4.000 12.000 4.500 16.000 ;
+    END
+  END A
+@OBS@END sample
+END LIBRARY
+}
+
+proc sample {vee {obstructions ""}} {
+    global sample
+    string map [list @VEE@ $vee @OBS@ $obstructions] $sample
+}
+
+# rails_only on a sample; the shapes, or the error message
+proc rails_only {text} {
+    set child [checker]
+    set status [catch {$child eval [list lef::rails_only sample $text 9.6]} result]
+    interp delete $child
+    if {$status} {
+        return [list error $result]
+    }
+    return [lef_shapes $result]
+}
+
+test lef-5.1 {a supply pin keeps its rail, the rest goes to a new OBS} -body {
+    rails_only [sample "        RECT 0.000 0.000 9.600 1.200 ;
+        RECT 3.000 0.500 3.200 3.000 ;
+      LAYER Metal2 ;
+        RECT 1.000 0.300 2.000 4.000 ;"]
+} -match list -result {
+    {A Metal2 4.000 12.000 4.500 16.000}
+    {OBS Metal1 3.000 1.200 3.200 3.000}
+    {OBS Metal2 1.000 0.300 2.000 4.000}
+    {VCC Metal1 0.000 24.000 9.600 25.200}
+    {VEE Metal1 0.000 0.000 9.600 1.200}
+}
+
+test lef-5.2 {the OBS section follows the last pin and keeps the cell's own shapes first} -setup {
+    set child [checker]
+} -body {
+    set text [$child eval [list lef::rails_only sample [sample \
+        "        RECT 0.000 0.000 9.600 1.200 ;\n        RECT 6.000 1.200 6.300 5.000 ;" \
+        "  OBS\n      LAYER Metal1 ;\n        RECT 2.000 10.000 6.000 10.500 ;\n  END\n"] 9.6]]
+    regexp {\n  END A\n  OBS\n      LAYER Metal1 ;\n        RECT 2\.000 10\.000 6\.000 10\.500 ;\n        RECT 6\.000 1\.200 6\.300 5\.000 ;\n  END\nEND sample\nEND LIBRARY\n$} $text
+} -cleanup {
+    interp delete $child
+} -result 1
+
+test lef-5.3 {a rail in two pieces comes out as one, and metal past a side goes to OBS} -body {
+    lsearch -all -inline [rails_only [sample "        RECT -0.500 0.000 4.800 1.200 ;
+        RECT 4.800 0.000 9.600 1.200 ;"]] {[OV]*}
+} -match list -result {
+    {OBS Metal1 -0.500 0.000 0.000 1.200}
+    {VCC Metal1 0.000 24.000 9.600 25.200}
+    {VEE Metal1 0.000 0.000 9.600 1.200}
+}
+
+test lef-5.4 {a rail 5 nm short of the band fails, in width, height or with a gap} -body {
+    lmap shapes {
+        {        RECT 0.000 0.000 9.595 1.200 ;}
+        {        RECT 0.005 0.000 9.600 1.200 ;}
+        {        RECT 0.000 0.000 9.600 1.195 ;}
+        {        RECT 0.000 0.000 4.800 1.200 ;
+        RECT 4.805 0.000 9.600 1.200 ;}
+    } {
+        lassign [rails_only [sample $shapes]] status message
+        expr {$status eq "error" && [string match "sample: VEE has no Metal1 rail over the whole band*" $message]}
+    }
+} -result {1 1 1 1}
+
+test lef-5.5 {a rail on Metal2 alone is no rail} -body {
+    rails_only [sample "      LAYER Metal2 ;\n        RECT 0.000 0.000 9.600 1.200 ;"]
+} -match glob -result {error {sample: VEE has no Metal1 rail over the whole band (x 0 to 9.6 um, y 0 to 1.2 um)}}
+
+test lef-5.6 {a missing supply pin fails} -body {
+    rails_only [regsub {  PIN VCC\n.*  END VCC\n} [sample "        RECT 0.000 0.000 9.600 1.200 ;"] {}]
+} -result {error {sample: LEF has no PIN VCC}}
+
+test lef-5.7 {garbled shapes under a supply pin or OBS fail} -body {
+    lmap {shapes obstructions} {
+        {        RECT 0.000 0.000 9.600 ;} {}
+        {        RECT 0.000 0.000 nine 1.200 ;} {}
+        {        POLYGON 0.000 0.000 9.600 0.000 9.600 1.200 ;} {}
+        {        RECT 9.600 0.000 0.000 1.200 ;} {}
+        {        RECT 0.000 0.000 9.600 1.200 ;} "  OBS\n        RECT 1.000 1.000 2.000 2.000 ;\n  END\n"
+    } {
+        lindex [rails_only [sample $shapes $obstructions]] 1
+    }
+} -result [list \
+    {sample: unreadable line 'RECT 0.000 0.000 9.600 ;' in PIN VEE} \
+    {sample: unreadable line 'RECT 0.000 0.000 nine 1.200 ;' in PIN VEE} \
+    {sample: unreadable line 'POLYGON 0.000 0.000 9.600 0.000 9.600 1.200 ;' in PIN VEE} \
+    {sample: empty rectangle 'RECT 9.600 0.000 0.000 1.200 ;' in PIN VEE} \
+    {sample: unreadable line 'RECT 1.000 1.000 2.000 2.000 ;' in OBS}]
+
+test lef-5.8 {a LEF cut short or empty fails} -body {
+    set text [sample "        RECT 0.000 0.000 9.600 1.200 ;"]
+    list [rails_only [string range $text 0 [string first "  END VEE" $text]-1]] \
+        [rails_only [string range $text 0 [string first "END sample" $text]-1]] \
+        [rails_only ""]
+} -result {{error {sample: LEF has no END sample}} {error {sample: LEF has no END sample}} {error {sample: LEF has no END sample}}}
+
+test lef-5.9 {a supply pin given twice fails} -body {
+    set text [sample "        RECT 0.000 0.000 9.600 1.200 ;"]
+    regexp {  PIN VEE\n.*  END VEE\n} $text vee
+    rails_only [string map [list "  PIN A\n" "$vee  PIN A\n"] $text]
+} -result {error {sample: LEF has PIN VEE twice}}
+
+test lef-5.10 {every committed LEF shows each supply as its rail alone} -body {
+    set wrong {}
+    foreach path [lsort [glob -directory [file join $root lef] *.lef]] {
+        set text [read_text $path]
+        regexp {\n  SIZE (\S+) BY} $text -> width
+        set rails [lsearch -all -inline -regexp [lef_shapes $text] {^VCC |^VEE }]
+        set expected [list \
+            [format "VCC Metal1 0.000 24.000 %.3f 25.200" $width] \
+            [format "VEE Metal1 0.000 0.000 %.3f 1.200" $width]]
+        if {$rails ne $expected} {
+            lappend wrong [file tail $path]
+        }
+    }
+    set wrong
+} -result {}
 
 cleanupTests

@@ -24,6 +24,9 @@ requal::rect metal1 8.0 20.0 8.6 24.0
 requal::rect metal2 7.9 20.0 8.7 21.0
 requal::via1 8.3 20.5
 
+# VEE drop from the rail into the cell
+requal::rect metal1 3.0 0.5 3.2 3.0
+
 # internal wire
 requal::rect metal1 2.0 10.0 6.0 10.5
 
