@@ -14,11 +14,6 @@ MACRO requal_bias
     PORT
       LAYER Metal1 ;
         RECT 0.000 24.000 55.680 25.200 ;
-        RECT 12.570 22.700 12.730 24.000 ;
-        RECT 19.270 22.500 19.430 24.000 ;
-        RECT 28.950 20.500 29.110 24.000 ;
-        RECT 31.450 20.500 31.610 24.000 ;
-        RECT 32.570 20.500 32.730 24.000 ;
     END
   END VCC
   PIN VEE
@@ -26,46 +21,7 @@ MACRO requal_bias
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 15.150 21.260 15.530 22.280 ;
-        RECT 15.570 13.290 15.730 14.000 ;
-        RECT 15.150 13.250 15.730 13.290 ;
-        RECT 23.070 13.250 23.230 15.700 ;
-        RECT 29.270 13.250 29.430 15.700 ;
-        RECT 39.910 13.250 40.290 13.290 ;
-        RECT 15.100 12.950 40.300 13.250 ;
-        RECT 15.150 12.910 15.730 12.950 ;
-        RECT 39.910 12.910 40.290 12.950 ;
-        RECT 39.630 11.190 39.930 11.230 ;
-        RECT 39.630 10.810 40.290 11.190 ;
-        RECT 39.630 10.770 39.930 10.810 ;
-        RECT 39.630 9.790 39.930 9.830 ;
-        RECT 39.630 9.410 40.290 9.790 ;
-        RECT 39.630 9.370 39.930 9.410 ;
-        RECT 4.650 4.045 5.350 5.600 ;
-        RECT 11.700 4.045 12.400 5.600 ;
-        RECT 13.550 4.045 14.250 5.600 ;
-        RECT 20.650 4.045 21.350 5.600 ;
-        RECT 22.500 4.045 23.200 5.600 ;
-        RECT 24.350 4.045 25.050 5.600 ;
-        RECT 26.200 4.045 26.900 5.600 ;
-        RECT 28.050 4.045 28.750 5.600 ;
-        RECT 29.900 4.045 30.600 5.600 ;
-        RECT 31.750 4.045 32.450 5.600 ;
-        RECT 33.600 4.045 34.300 5.600 ;
-        RECT 40.570 1.200 40.730 6.800 ;
-        RECT 45.950 1.200 46.110 6.800 ;
-        RECT 51.330 1.200 51.490 6.800 ;
-        RECT 53.070 1.200 53.230 5.800 ;
         RECT 0.000 0.000 55.680 1.200 ;
-      LAYER Metal2 ;
-        RECT 15.150 12.910 15.530 21.640 ;
-        RECT 4.075 4.045 5.925 5.600 ;
-        RECT 11.125 4.045 14.825 5.600 ;
-        RECT 20.075 4.045 34.875 5.600 ;
-        RECT 4.300 0.300 5.700 4.045 ;
-        RECT 11.300 0.300 14.550 4.045 ;
-        RECT 20.300 0.300 34.650 4.045 ;
-        RECT 39.910 0.410 40.290 13.290 ;
     END
   END VEE
   PIN VBN
@@ -172,6 +128,45 @@ MACRO requal_bias
         RECT 35.590 3.810 35.970 5.850 ;
         RECT 3.210 3.570 14.875 3.810 ;
         RECT 20.025 3.570 35.970 3.810 ;
+        RECT 12.570 22.700 12.730 24.000 ;
+        RECT 19.270 22.500 19.430 24.000 ;
+        RECT 28.950 20.500 29.110 24.000 ;
+        RECT 31.450 20.500 31.610 24.000 ;
+        RECT 32.570 20.500 32.730 24.000 ;
+        RECT 15.150 21.260 15.530 22.280 ;
+        RECT 15.570 13.290 15.730 14.000 ;
+        RECT 15.150 13.250 15.730 13.290 ;
+        RECT 23.070 13.250 23.230 15.700 ;
+        RECT 29.270 13.250 29.430 15.700 ;
+        RECT 39.910 13.250 40.290 13.290 ;
+        RECT 15.100 12.950 40.300 13.250 ;
+        RECT 15.150 12.910 15.730 12.950 ;
+        RECT 39.910 12.910 40.290 12.950 ;
+        RECT 39.630 11.190 39.930 11.230 ;
+        RECT 39.630 10.810 40.290 11.190 ;
+        RECT 39.630 10.770 39.930 10.810 ;
+        RECT 39.630 9.790 39.930 9.830 ;
+        RECT 39.630 9.410 40.290 9.790 ;
+        RECT 39.630 9.370 39.930 9.410 ;
+        RECT 4.650 4.045 5.350 5.600 ;
+        RECT 11.700 4.045 12.400 5.600 ;
+        RECT 13.550 4.045 14.250 5.600 ;
+        RECT 20.650 4.045 21.350 5.600 ;
+        RECT 22.500 4.045 23.200 5.600 ;
+        RECT 24.350 4.045 25.050 5.600 ;
+        RECT 26.200 4.045 26.900 5.600 ;
+        RECT 28.050 4.045 28.750 5.600 ;
+        RECT 29.900 4.045 30.600 5.600 ;
+        RECT 31.750 4.045 32.450 5.600 ;
+        RECT 33.600 4.045 34.300 5.600 ;
+        RECT 4.300 1.200 5.700 1.840 ;
+        RECT 11.300 1.200 14.550 1.840 ;
+        RECT 20.300 1.200 34.650 1.840 ;
+        RECT 39.910 1.200 40.290 1.840 ;
+        RECT 40.570 1.200 40.730 6.800 ;
+        RECT 45.950 1.200 46.110 6.800 ;
+        RECT 51.330 1.200 51.490 6.800 ;
+        RECT 53.070 1.200 53.230 5.800 ;
       LAYER Metal2 ;
         RECT 7.840 18.860 10.190 19.240 ;
         RECT 3.210 6.310 3.590 17.640 ;
@@ -185,6 +180,14 @@ MACRO requal_bias
         RECT 34.740 16.710 35.120 19.640 ;
         RECT 12.810 6.310 13.190 13.640 ;
         RECT 35.590 6.310 35.970 12.590 ;
+        RECT 15.150 12.910 15.530 21.640 ;
+        RECT 4.075 4.045 5.925 5.600 ;
+        RECT 11.125 4.045 14.825 5.600 ;
+        RECT 20.075 4.045 34.875 5.600 ;
+        RECT 4.300 1.460 5.700 4.045 ;
+        RECT 11.300 1.460 14.550 4.045 ;
+        RECT 20.300 1.460 34.650 4.045 ;
+        RECT 39.910 1.460 40.290 13.290 ;
   END
 END requal_bias
 END LIBRARY

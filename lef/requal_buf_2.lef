@@ -14,8 +14,6 @@ MACRO requal_buf_2
     PORT
       LAYER Metal1 ;
         RECT 0.000 24.000 28.800 25.200 ;
-        RECT 8.445 20.930 11.405 24.000 ;
-        RECT 17.395 20.930 20.355 24.000 ;
     END
   END VCC
   PIN VEE
@@ -23,22 +21,6 @@ MACRO requal_buf_2
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 1.050 1.200 1.350 5.600 ;
-        RECT 2.810 1.200 3.110 5.600 ;
-        RECT 4.570 1.200 4.870 5.600 ;
-        RECT 6.330 1.200 6.630 5.600 ;
-        RECT 8.090 1.200 8.390 5.600 ;
-        RECT 9.850 1.200 10.150 5.600 ;
-        RECT 11.610 1.200 11.910 5.600 ;
-        RECT 13.370 1.200 13.670 5.600 ;
-        RECT 15.130 1.200 15.430 5.600 ;
-        RECT 16.890 1.200 17.190 5.600 ;
-        RECT 18.650 1.200 18.950 5.600 ;
-        RECT 20.410 1.200 20.710 5.600 ;
-        RECT 22.170 1.200 22.470 5.600 ;
-        RECT 23.930 1.200 24.230 5.600 ;
-        RECT 25.690 1.200 25.990 5.600 ;
-        RECT 27.450 1.200 27.750 5.600 ;
         RECT 0.000 0.000 28.800 1.200 ;
     END
   END VEE
@@ -139,6 +121,24 @@ MACRO requal_buf_2
         RECT 23.050 1.600 23.350 5.800 ;
         RECT 24.810 1.600 25.110 5.800 ;
         RECT 26.570 1.600 26.870 5.800 ;
+        RECT 8.445 20.930 11.405 24.000 ;
+        RECT 17.395 20.930 20.355 24.000 ;
+        RECT 1.050 1.200 1.350 5.600 ;
+        RECT 2.810 1.200 3.110 5.600 ;
+        RECT 4.570 1.200 4.870 5.600 ;
+        RECT 6.330 1.200 6.630 5.600 ;
+        RECT 8.090 1.200 8.390 5.600 ;
+        RECT 9.850 1.200 10.150 5.600 ;
+        RECT 11.610 1.200 11.910 5.600 ;
+        RECT 13.370 1.200 13.670 5.600 ;
+        RECT 15.130 1.200 15.430 5.600 ;
+        RECT 16.890 1.200 17.190 5.600 ;
+        RECT 18.650 1.200 18.950 5.600 ;
+        RECT 20.410 1.200 20.710 5.600 ;
+        RECT 22.170 1.200 22.470 5.600 ;
+        RECT 23.930 1.200 24.230 5.600 ;
+        RECT 25.690 1.200 25.990 5.600 ;
+        RECT 27.450 1.200 27.750 5.600 ;
       LAYER Metal2 ;
         RECT 8.075 14.165 20.725 15.720 ;
         RECT 12.920 11.000 15.880 14.165 ;
