@@ -18,10 +18,9 @@ namespace eval lef {
     # directions accepted after OUTLEF, as Magic port classes
     variable classes {input input output output inout bidirectional}
 
-    # VBN is a bias voltage but is routed from cell to cell as an ordinary
-    # net. USE ANALOG says so, and the OpenROAD routers handle an ANALOG
-    # pin as they handle a signal pin. It is an input of every cell but
-    # the bias cell, which gives VBN=output.
+    # VBN is a bias rail joined by abutment along a row and never routed.
+    # USE ANALOG keeps it apart from the signal nets. It is an input of
+    # every cell but the bias cell, which gives VBN=output.
     variable rails {
         VCC {bidirectional power}
         VEE {bidirectional ground}
@@ -489,6 +488,7 @@ proc lef::main {} {
 
     # LEF 5.6 dropped NOWIREEXTENSIONATPIN, and OpenROAD warns on it
     set channel [open $part r]
+    fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
     regsub -line {^[ \t]*NOWIREEXTENSIONATPIN .*\n} $text {} text
@@ -496,7 +496,7 @@ proc lef::main {} {
 
     check_text $cell $text $names [expr {$x2 - $x1}] [expr {$y2 - $y1}] $class
     set channel [open $part w]
-    fconfigure $channel -translation lf
+    fconfigure $channel -encoding utf-8 -translation lf
     puts -nonewline $channel $text
     close $channel
     file rename -force $part $output

@@ -29,4 +29,4 @@ Two commands do everything on a fresh machine:
 
 `signoff` is a tool the project needs. It judges what the project has built: DRC, LVS and extraction of each layout, the LEF abstracts, the Verilog and Liberty views against fresh simulations, the benches on the extracted netlists at every corner, and later the routed block. Only a last line of `SIGNOFF PASS` is signed off. While items are still open, the run ends in `SIGNOFF OPEN`.
 
-Every open item is listed in signoff/pending, with its reason. That list also holds every cell, specification row and fault of the plan that is not built yet, under keys of the form `plan:...`, so it is empty only when the library is complete. The specification itself is signoff/requal.limits.toml, a locked copy that is never edited here.
+Every open item is listed in signoff/pending, with its reason. That list also holds every cell, specification row and fault of the plan that is not built yet, under keys of the form `plan:...`, so it is empty only when the library is complete. A test case that fails and stays in is marked with the tcltest constraint knownMiss and listed as `miss:FILE:CASE` (for example `miss:datasheet:datasheet-1.9`). `make test` skips it, then runs it alone and fails if it passes or has no row. The specification itself is signoff/requal.limits.toml, a locked copy that is never edited here.
