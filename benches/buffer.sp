@@ -47,6 +47,8 @@ let swing_mv = swing_y
 print swing_mv
 let swing_mv = swing_yn
 print swing_mv
+let balance_mv = abs(swing_y - swing_yn)
+print balance_mv
 let vce_max_v = vce_pair_max
 let vds_max_v = vds_tail_max
 let supply_ma = supply_a * 1000

@@ -95,6 +95,31 @@ nothing else, and their LEF is CLASS CORE SPACER. They carry no substrate
 tie, so the tie strip of a row has a gap at each fill cell; every other cell
 ties the substrate under its own VEE rail.
 
+Output balance
+--------------
+
+Both outputs of a CML pair hang from VCC, so a pair whose settled swings
+differ has its two outputs centred at different levels. The differential
+signal then carries an offset of half the difference, and one edge of it
+crosses zero early while the other crosses late. On the clock of the
+divide-by-2 this changes the time that CK is high, and that time is the
+delay from I to Q. A duty cycle of D gives Q a phase of D times 180 degrees
+after I, so the divider's window of 87 to 93 degrees allows D to move by
+1/60.
+
+We give the imbalance of the clock path one degree of the three, and leave
+the rest for layout and load asymmetry (about 2 fF of wiring on one side
+already costs about two degrees). One degree is a change of 0.0056 in D, or 0.11 ps of
+the 20 ps input period at 50 GHz. At that rate the clock is close to a sine.
+With 176 mV single-ended at ss (the extracted requal_buf_2 on its own), the
+differential signal has an amplitude of 176 mV and a slope of
+2 pi f times 176 mV, about 55 mV/ps, at its crossing. The high time changes
+by the swing difference over that slope, so 0.11 ps allows 6.1 mV.
+
+Every buffer, latch and divider bench therefore prints the difference of the
+settled swings of each output pair (balance_mv), and its row allows at most
+6 mV. A load resistor 10% longer on one side gives about 26 mV.
+
 What is provisional
 -------------------
 

@@ -444,6 +444,16 @@ test benches-5.4 {outputs swapped give negative swings, which fail the buffer_sw
     swings [timed swapped 30p 1n 0]
 } -result {-300.00 -300.00}
 
+# buffer.sp: balance of the two outputs
+# 6 mV is the buffer_balance max; 6.1 mV just past it, in both orders
+
+foreach {case y yn} {5.5 0.3061 0.3 5.6 0.3 0.3061 5.7 0.3059 0.3} {
+    test benches-$case "balance_mv is |swing Y - swing Y_N| with Y at $y V and Y_N at $yn V" -body {
+        set figures [follower balance_$case [list swing_y $y swing_yn $yn]]
+        format %.2f [dict get $figures balance_mv]
+    } -result [format %.2f [expr {abs($y - $yn) * 1000}]]
+}
+
 # buffer.sp: times of the samples
 # The levels are read 0.95 ns after the start of each edge of the bench's input. An output that moves linearly
 # over 0.97 ns is then 0.95 / 0.97 of the way, so its swing reads 0.3 V times
@@ -527,9 +537,9 @@ set rate [file join $benches buffer_rate.sp]
 set rate_stub [file join $cases rate_stub.sp]
 
 foreach {case load expected tolerance} {
-    4.1 50f  60.7 1.5
-    4.2 10f  100  0
-    4.3 300f 0    0
+    7.1 50f  60.7 1.5
+    7.2 10f  100  0
+    7.3 300f 0    0
 } {
     test benches-$case "fmax_ghz with $load on each output" -body {
         set figures [bench rate_$load $rate $rate_stub load=$load]
