@@ -538,4 +538,73 @@ foreach {case load expected tolerance} {
     } -match glob -result {1 *}
 }
 
+# bias_drift.sp: drift over temperature
+# The stand-in draws a set current from the unit drain at each temperature. It holds VBN
+# 0.4 V below VEE, because at 0 V the mirror still leaks 0.4 uA at 125 C. The drift is
+# taken over the 27 C current: 507.55, 500 and 492.5 uA give -3.01%, where over the
+# -40 C current it would read -2.97% and over the 125 C current -3.06%. The two cases
+# lie just outside the band from -3% to 3%.
+
+set drift [file join $benches bias_drift.sp]
+set drift_stub [file join $cases drift_stub.sp]
+
+foreach {case cold room hot expected about} {
+    6.1 507.55 500 492.5  -3.01 {a current that falls with temperature gives a negative drift}
+    6.2 492.5  500 507.55 3.01  {a current that rises with temperature gives a positive drift}
+} {
+    test benches-$case "drift_pct: $about" -body {
+        set figures [bench drift_$case $drift $drift_stub "vbn=-0.4 cold=$cold room=$room hot=$hot"]
+        list [near [dict get $figures drift_pct] $expected 1e-3] \
+            [near [dict get $figures cold_ua] $cold 1e-3] \
+            [near [dict get $figures room_ua] $room 1e-3] \
+            [near [dict get $figures hot_ua] $hot 1e-3]
+    } -result {1 1 1 1}
+}
+
+# bias_drift.sp: temperature steps
+# With the stand-in's VBN at 0.49 V the unit mirror carries the current, and the kit's
+# MOS model must follow each option temp of the run. A separate operating point of
+# unit_op.sp at each temperature gives the reference. At a fixed VBN the current rises
+# by about 18% from -40 C to 125 C, so a run that stays at one temperature shows.
+
+proc temperature_stand_in {temperature} {
+    global work
+    set directory [file join $work stand-ins]
+    file mkdir $directory
+    set path [file join $directory temp_$temperature.sp]
+    set stream [open $path w]
+    puts $stream ".temp $temperature"
+    close $stream
+    return $path
+}
+
+test benches-6.3 {each temperature of the run gives the current of a separate operating point} -body {
+    set figures [bench drift_mirror $drift $drift_stub "vbn=0.49 cold=0 room=0 hot=0"]
+    set result {}
+    set single {}
+    foreach {figure temperature} {cold_ua -40 room_ua 27 hot_ua 125} {
+        set reference [bench unit_op_$temperature [file join $cases unit_op.sp] \
+            [temperature_stand_in $temperature] vbn=0.49]
+        set current [dict get $reference unit_op_ua]
+        dict set single $temperature $current
+        lappend result [near [dict get $figures $figure] $current [expr {1e-5 * $current}]]
+    }
+    set expected [expr {([dict get $single 125] - [dict get $single -40])
+        / [dict get $single 27] * 100}]
+    lappend result [near [dict get $figures drift_pct] $expected 5e-3] \
+        [expr {abs($expected) > 1}]
+} -result {1 1 1 1 1}
+
+# bias_drift.sp: missing and garbled input
+
+test benches-6.4 {an operating point that fails at 125 C leaves no hot or drift figure} -body {
+    set status [catch {bench drift_hot_fails $drift [file join $cases drift_hot_fails.sp]} message]
+    set log [read_text [file join $work drift_hot_fails run.log]]
+    list $status [regexp -line {^(hot_ua|drift_pct) = } $log]
+} -result {1 0}
+
+test benches-6.5 {stand-in with a current that is not a number fails} -body {
+    bench drift_garbled $drift [file join $cases drift_garbled.sp]
+} -returnCodes error -match glob -result {ngspice exited with status 1 *}
+
 cleanupTests
