@@ -2,10 +2,11 @@
 # Options are passed on to each file (for example -match or -verbose).
 #
 # A case that fails and stays in carries the constraint knownMiss and a row
-# "miss:FILE:CASE reason" in signoff/pending (FILE without .test). Such a case
-# is skipped in the first run of its file and run alone afterwards, where it
-# must still fail. A knownMiss case without a row, a row without a case, and
-# a listed case that passes are failures.
+# "miss:FILE:CASE reason" in signoff/pending (FILE without .test, CASE named
+# FILE-N.N as every case here is). Such a case is skipped in the first run of
+# its file and run alone afterwards, where it must still fail. A knownMiss
+# case without a row, a row without a case, and a listed case that passes
+# are failures. Other miss: rows (a mutant that survives) are not read here.
 set directory [file dirname [file normalize [info script]]]
 set pending [file join [file dirname $directory] signoff pending]
 set shell [info nameofexecutable]
@@ -42,7 +43,10 @@ proc read_misses {path} {
             continue
         }
         if {![regexp {^miss:([A-Za-z0-9_]+):([A-Za-z0-9_.-]+)\s+\S} $line -> file name]} {
-            error "[file tail $path]:$number: a miss row is miss:FILE:CASE and a reason"
+            error "[file tail $path]:$number: a miss row is miss:KEY:NAME and a reason"
+        }
+        if {![string match $file-* $name]} {
+            continue
         }
         if {[dict exists $misses $file] && $name in [dict get $misses $file]} {
             error "[file tail $path]:$number: miss:$file:$name is listed twice"

@@ -450,27 +450,40 @@ foreach {number mode pattern} {
 # Nodes that a fixture's .nodeset names must exist in the extracted netlists,
 # or a re-extraction that renames them drops the aid without a word.
 
-# nodes of a fixture's nodesets that no extracted netlist holds
-proc missing_nodes {fixture} {
+# nodes of the nodesets in a fixture or deck that it and the extracted
+# netlists do not hold
+proc missing_nodes {text} {
     global root
     set instances [dict create]
     set missing {}
-    foreach line [split $fixture \n] {
+    set lines [split $text \n]
+    foreach line $lines {
         if {[regexp -nocase {^(x\S+)\s.*\s(\S+)$} $line -> instance cell]} {
             dict set instances [string tolower $instance] $cell
         }
     }
-    foreach line [split $fixture \n] {
+    set own [string tolower [regexp -all -inline {\S+} [join [lsearch -all -inline -not -regexp $lines {^\s*\.nodeset}] " "]]]
+    foreach line $lines {
         if {![regexp -nocase {^\.nodeset\s} $line]} {
             continue
         }
         foreach {- instance net} [regexp -all -inline -nocase {v\((?:([^.()\s]+)\.)?([^()\s]+)\)} $line] {
             set instance [string tolower $instance]
-            if {$instance eq "" || ![dict exists $instances $instance]} {
+            if {$instance eq ""} {
+                if {[string tolower $net] ni $own} {
+                    lappend missing $net
+                }
+                continue
+            }
+            if {![dict exists $instances $instance]} {
                 lappend missing "$instance.$net"
                 continue
             }
             set path [file join $root build extracted [dict get $instances $instance].spice]
+            if {![file exists $path]} {
+                lappend missing "$instance.$net"
+                continue
+            }
             set nets [string tolower [regexp -all -inline {\S+} [read_text $path]]]
             if {[string tolower $net] ni $nets} {
                 lappend missing "$instance.$net"
@@ -494,9 +507,20 @@ test fixture-1.1 {every node of the configuration's nodesets is in the extracted
     set result
 } -result {requal_buf_2 {}}
 
-test fixture-1.2 {a renamed node and an unknown instance are found} -body {
-    missing_nodes "xbias VBN VCC VEE requal_bias\n.nodeset v(xbias.pg)=0.5 v(xbias.pgate)=0.5 v(xnone.a)=1"
-} -result {xbias.pgate xnone.a}
+test fixture-1.2 {a renamed node, an unknown instance and an unknown net are found} -body {
+    missing_nodes "xbias VBN VCC VEE requal_bias\n.nodeset v(xbias.pg)=0.5 v(xbias.pgate)=0.5 v(xnone.a)=1 v(vbn)=0.5 v(vbx)=0.5"
+} -result {xbias.pgate xnone.a vbx}
+
+test fixture-1.3 {every node of the benches' nodesets is in the deck or the extracted netlists} -body {
+    set result {}
+    foreach deck [lsort [glob -directory [file join $root benches] *.sp]] {
+        set text [read_text $deck]
+        if {[regexp -nocase -line {^\.nodeset} $text]} {
+            lappend result [file tail $deck] [missing_nodes $text]
+        }
+    }
+    set result
+} -result {bias_drift.sp {} buffer_rate.sp {}}
 
 # The built Liberty of requal_buf_2 at tt against hand calculations and a
 # second simulation. Needs `make liberty`; a missing file fails.

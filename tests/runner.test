@@ -49,10 +49,14 @@ test runner-1.5 {a row for a file that does not exist fails} -body {
     lindex [run_tree no_file known.test no_file.pending] 1 end-1
 } -result {miss:gone rows name no file gone.test}
 
+test runner-1.10 {a miss row whose name is no case of its key is not read} -body {
+    run_tree other known.test other.pending
+} -result {0 {{Known misses: 1 (miss: rows of signoff/pending)} {1 passed, 0 failed}}}
+
 foreach {number name message} {
     6 "" {all.tcl: * cannot be read}
-    7 garbled {all.tcl: pending:2: a miss row is miss:FILE:CASE and a reason}
-    8 no_reason {all.tcl: pending:2: a miss row is miss:FILE:CASE and a reason}
+    7 garbled {all.tcl: pending:2: a miss row is miss:KEY:NAME and a reason}
+    8 no_reason {all.tcl: pending:2: a miss row is miss:KEY:NAME and a reason}
     9 twice {all.tcl: pending:2: miss:known:known-1.2 is listed twice}
 } {
     test runner-1.$number "a pending list that is [expr {$name eq "" ? "missing" : $name}] fails" -body {
