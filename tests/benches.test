@@ -1,5 +1,5 @@
-# Tests of the measurements in benches/bias*.sp and benches/buffer.sp, run on stand-ins
-# for the cells
+# Tests of the measurements in benches/bias*.sp, benches/buffer*.sp and benches/vbn_ripple.sp,
+# run on stand-ins for the cells
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -387,17 +387,23 @@ set buffer [file join $benches buffer.sp]
 set settled "$common a=0.9 e2=0.8 c3=0.7 d1=1.0 pg=0.9"
 set levels {top_y 0.05 top_yn 0.05 swing_y 0.3 swing_yn 0.3 e 1.0 td 0.9 cell_supply 2m}
 
-proc stand_ins {name cell} {
-    global work stub
+proc joined {name parts} {
+    global work
     set directory [file join $work stand-ins]
     file mkdir $directory
     set path [file join $directory $name.sp]
     set stream [open $path w]
     fconfigure $stream -encoding utf-8
-    puts $stream [string trimright [read_text $stub] \n]
-    puts $stream [string trimright [read_text $cell] \n]
+    foreach part $parts {
+        puts $stream [string trimright [read_text $part] \n]
+    }
     close $stream
     return $path
+}
+
+proc stand_ins {name cell} {
+    global stub
+    joined $name [list $stub $cell]
 }
 
 proc buffer_bench {name cell {parameters {}}} {
@@ -537,5 +543,78 @@ foreach {case load expected tolerance} {
         list [near $fmax $expected $tolerance] $fmax
     } -match glob -result {1 *}
 }
+
+# vbn_ripple.sp: VBN and replica current ripple
+# Every case joins a requal_bias stand-in with ripple_buffer.sp, which puts nothing on
+# VBN, so VBN is the stand-in's own. The expected current ripple comes from operating
+# points of the unit mirror (unit_op.sp) at the extremes of the stand-in's VBN. At
+# 0.49 V a sine of 1.824 mV amplitude gives 3.009%, just past a limit of 3%,
+# and one of 1.812 mV gives 2.990%.
+
+set ripple [file join $benches vbn_ripple.sp]
+set ripple_buffer [file join $cases ripple_buffer.sp]
+
+proc ripple_bench {name bias parameters} {
+    global cases ripple ripple_buffer
+    set path [joined $name [list [file join $cases $bias] $ripple_buffer]]
+    bench $name $ripple $path $parameters
+}
+
+proc unit_current {name vbn} {
+    global cases
+    dict get [bench $name [file join $cases unit_op.sp] "" vbn=$vbn] unit_op_ua
+}
+
+foreach {case amplitude past} {
+    6.1 0.001824 1
+    6.2 0.001812 0
+} {
+    test benches-$case "a sine on VBN of $amplitude V about 0.49 V gives its own figures" -body {
+        set figures [ripple_bench sine_$case ripple_sine.sp "vbn=0.49 amp=$amplitude"]
+        set high [unit_current sine_high_$case [expr {0.49 + $amplitude}]]
+        set low [unit_current sine_low_$case [expr {0.49 - $amplitude}]]
+        set expected [expr {200 * ($high - $low) / ($high + $low)}]
+        set percent [dict get $figures tail_ripple_pct]
+        list [near [dict get $figures vbn_ripple_mv] [expr {2000 * $amplitude}] 0.005] \
+            [near $percent $expected 0.003] [expr {$percent > 3}]
+    } -result [list 1 1 $past]
+}
+
+# The largest rise and the deepest dip inside the window set both figures, whichever
+# comes first. The excursions before the window (20 mV and 15 mV) must not count.
+
+foreach {case order excursions} {
+    6.3 {smaller first} {e1=0.001 e2=-0.002 e3=-0.003 e4=0.004 e5=-0.005}
+    6.4 {larger first}  {e1=-0.005 e2=0.004 e3=-0.003 e4=-0.002 e5=0.001}
+} {
+    test benches-$case "peak to peak of excursions +4 mV and -5 mV, $order" -body {
+        set figures [ripple_bench excursions_$case ripple_excursions.sp "vbn=0.49 $excursions"]
+        set high [unit_current excursion_high_$case 0.494]
+        set low [unit_current excursion_low_$case 0.485]
+        set middle [unit_current excursion_middle_$case 0.49]
+        set expected [expr {100 * ($high - $low) / $middle}]
+        set percent [dict get $figures tail_ripple_pct]
+        list [near [dict get $figures vbn_ripple_mv] 9.0 0.005] \
+            [near $percent $expected [expr {0.01 * $expected}]]
+    } -result {1 1}
+}
+
+# vbn_ripple.sp: missing and garbled input
+
+test benches-6.5 {bias stand-in without the nodes of the nodesets fails} -body {
+    ripple_bench ripple_no_nodes ripple_no_nodes.sp {}
+} -returnCodes error -match glob -result {*xbias.pg*}
+
+test benches-6.6 {bias stand-in with a pulse value that is not a number fails} -body {
+    ripple_bench ripple_garbled ripple_garbled.sp {}
+} -returnCodes error -match glob -result {ngspice exited with status 1 *}
+
+test benches-6.7 {bias stand-in alone, with no requal_buf_2, fails} -body {
+    bench ripple_alone $ripple [file join $cases ripple_sine.sp] "vbn=0.49 amp=0.001"
+} -returnCodes error -match glob -result {ngspice exited with status 1 *unknown subckt*}
+
+test benches-6.8 {missing bias stand-in fails} -body {
+    ripple_bench ripple_nosuch nosuch.sp {}
+} -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
 
 cleanupTests
