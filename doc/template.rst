@@ -120,6 +120,30 @@ Every buffer, latch and divider bench therefore prints the difference of the
 settled swings of each output pair (balance_mv), and its row allows at most
 6 mV. A load resistor 10% longer on one side gives about 26 mV.
 
+Bias ripple
+-----------
+
+Every tail in a row mirrors VBN, so a ripple on VBN is a ripple of the tail
+current in every cell of the row, quiet cells included. A tail NMOS runs at
+an overdrive of at most 0.2 V, and its current moves by dI/I = 2 dV/V_ov,
+which is 1% for each millivolt of VBN. A tail-current error of 12% stops the
+divide-by-2 near its rate, while the swing could lose 15% (294 mV settled at
+ss against the 250 mV minimum), so the divider sets the budget. The corner
+runs already hold the static spread of the tail current, but the ripple adds
+to errors that no corner run shows (mismatch and VEE drops along a row), so
+we give it a quarter of the 12%. The budget is 3% peak to peak, about 3 mV of
+VBN at 0.2 V of overdrive.
+
+benches/vbn_ripple.sp measures it on a unit replica tail at a VDS of 0.6 V
+while 16 requal_buf_2 (a full row of about 0.5 mm) toggle in phase at 500 MHz
+on one requal_bias. The replica stands for a quiet cell of the row. Today's
+cells miss the budget by a factor of two, because the switching tails kick
+VBN through their gate-drain capacitance and the rail holds little besides
+the tail gates themselves. Trials on schematic netlists met it at every
+corner with about 150 um2 of lv NMOS from VBN to VEE in each CML cell, while
+the bias cell's own decoupling device would have to grow past the size of
+the whole cell. The cells will be redrawn with that decoupling.
+
 What is provisional
 -------------------
 
