@@ -512,15 +512,20 @@ test fixture-1.2 {a renamed node, an unknown instance and an unknown net are fou
 } -result {xbias.pgate xnone.a vbx}
 
 test fixture-1.3 {every node of the benches' nodesets is in the deck or the extracted netlists} -body {
-    set result {}
+    set checked 0
+    set missing {}
     foreach deck [lsort [glob -directory [file join $root benches] *.sp]] {
         set text [read_text $deck]
         if {[regexp -nocase -line {^\.nodeset} $text]} {
-            lappend result [file tail $deck] [missing_nodes $text]
+            incr checked
+            set nodes [missing_nodes $text]
+            if {$nodes ne ""} {
+                lappend missing [file tail $deck] $nodes
+            }
         }
     }
-    set result
-} -result {bias_drift.sp {} buffer_rate.sp {}}
+    list [expr {$checked >= 3}] $missing
+} -result {1 {}}
 
 # The built Liberty of requal_buf_2 at tt against hand calculations and a
 # second simulation. Needs `make liberty`; a missing file fails.
