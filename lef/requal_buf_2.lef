@@ -27,11 +27,21 @@ MACRO requal_buf_2
   PIN VBN
     DIRECTION INPUT ;
     USE ANALOG ;
-    ANTENNAGATEAREA 60.000000 ;
+    ANTENNAGATEAREA 215.239990 ;
     PORT
       LAYER Metal1 ;
+        RECT 1.210 23.190 2.490 23.570 ;
+        RECT 26.310 23.190 27.590 23.570 ;
+        RECT 4.610 11.090 5.790 11.470 ;
+        RECT 23.010 11.090 24.190 11.470 ;
         RECT 27.980 1.820 28.360 3.190 ;
       LAYER Metal2 ;
+        RECT 2.110 11.470 2.490 23.570 ;
+        RECT 26.310 11.470 26.690 23.570 ;
+        RECT 2.110 11.090 4.990 11.470 ;
+        RECT 23.810 11.090 26.690 11.470 ;
+        RECT 2.110 2.810 2.490 11.090 ;
+        RECT 26.310 2.810 26.690 11.090 ;
         RECT 27.980 2.260 28.360 3.190 ;
       LAYER Metal3 ;
         RECT 0.000 2.700 28.800 3.300 ;
@@ -123,7 +133,27 @@ MACRO requal_buf_2
         RECT 26.570 1.600 26.870 5.800 ;
         RECT 8.445 20.930 11.405 24.000 ;
         RECT 17.395 20.930 20.355 24.000 ;
-        RECT 1.050 1.200 1.350 5.600 ;
+        RECT 0.570 7.550 0.730 22.700 ;
+        RECT 3.750 18.900 3.910 22.700 ;
+        RECT 4.370 18.900 4.530 22.700 ;
+        RECT 7.550 18.900 7.710 22.700 ;
+        RECT 3.750 18.600 7.710 18.900 ;
+        RECT 21.090 18.900 21.250 22.700 ;
+        RECT 24.270 18.900 24.430 22.700 ;
+        RECT 24.890 18.900 25.050 22.700 ;
+        RECT 21.090 18.600 25.050 18.900 ;
+        RECT 3.750 7.550 3.910 18.600 ;
+        RECT 4.370 7.550 4.530 10.800 ;
+        RECT 8.150 7.550 8.310 10.800 ;
+        RECT 11.930 7.550 12.090 10.800 ;
+        RECT 0.570 7.220 12.090 7.550 ;
+        RECT 16.710 7.550 16.870 10.800 ;
+        RECT 20.490 7.550 20.650 10.800 ;
+        RECT 24.270 7.550 24.430 10.800 ;
+        RECT 24.890 7.550 25.050 18.600 ;
+        RECT 28.070 7.550 28.230 22.700 ;
+        RECT 16.710 7.220 28.230 7.550 ;
+        RECT 1.050 1.200 1.350 7.220 ;
         RECT 2.810 1.200 3.110 5.600 ;
         RECT 4.570 1.200 4.870 5.600 ;
         RECT 6.330 1.200 6.630 5.600 ;
@@ -138,7 +168,7 @@ MACRO requal_buf_2
         RECT 22.170 1.200 22.470 5.600 ;
         RECT 23.930 1.200 24.230 5.600 ;
         RECT 25.690 1.200 25.990 5.600 ;
-        RECT 27.450 1.200 27.750 5.600 ;
+        RECT 27.450 1.200 27.750 7.220 ;
       LAYER Metal2 ;
         RECT 8.075 14.165 20.725 15.720 ;
         RECT 12.920 11.000 15.880 14.165 ;
