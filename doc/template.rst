@@ -136,13 +136,14 @@ VBN at 0.2 V of overdrive.
 
 benches/vbn_ripple.sp measures it on a unit replica tail at a VDS of 0.6 V
 while 16 requal_buf_2 (a full row of about 0.5 mm) toggle in phase at 500 MHz
-on one requal_bias. The replica stands for a quiet cell of the row. Today's
-cells miss the budget by a factor of two, because the switching tails kick
-VBN through their gate-drain capacitance and the rail holds little besides
-the tail gates themselves. Trials on schematic netlists met it at every
-corner with about 150 um2 of lv NMOS from VBN to VEE in each CML cell, while
-the bias cell's own decoupling device would have to grow past the size of
-the whole cell. The cells will be redrawn with that decoupling.
+on one requal_bias. The replica stands for a quiet cell of the row. Without
+decoupling in the cells, a row misses the budget by a factor of two, because
+the switching tails kick VBN through their gate-drain capacitance and the
+rail holds little besides the tail gates themselves. Trials on schematic
+netlists met it at every corner with about 150 um2 of lv NMOS from VBN to
+VEE in each CML cell, while the bias cell's own decoupling device would have
+to grow past the size of the whole cell. Every CML cell therefore carries
+that decoupling (requal_buf_2 holds 155 um2).
 
 What is provisional
 -------------------
