@@ -114,11 +114,12 @@ MACRO requal_dlat_2
         RECT 25.320 16.350 25.620 16.740 ;
         RECT 21.370 16.050 25.620 16.350 ;
         RECT 21.370 16.010 21.750 16.050 ;
+        RECT 25.320 15.450 25.620 16.050 ;
       LAYER Metal2 ;
         RECT 13.300 20.190 13.580 21.000 ;
         RECT 13.250 19.810 13.630 20.190 ;
         RECT 13.300 19.000 13.580 19.810 ;
-        RECT 21.370 16.010 21.750 19.430 ;
+        RECT 21.370 15.410 21.750 19.430 ;
     END
   END Q_N
   PIN Q

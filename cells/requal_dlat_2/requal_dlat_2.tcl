@@ -121,13 +121,15 @@ rect metal1 25.25 12.02 28.82 15.15
 via_row 25.6 7 14.65
 
 # Hold pair crossing. Q_N comes down at x 21.56 to the base of QH2, Q at
-# x 23.56 to the base of QH1; the two Metal1 runs sit 0.6 um apart.
+# x 23.56 to the base of QH1, and the two Metal1 runs sit 0.6 um apart.
+# Q_N's Metal2 and Metal1 legs run on to the depth of Q's, so that both
+# nets carry the same wiring.
 rect metal1 19.8 19.02 21.75 19.46
 via1 21.56 19.24
-rect metal2 21.37 16.01 21.75 19.43
+rect metal2 21.37 15.41 21.75 19.43
 via1 21.56 16.2
 rect metal1 21.37 16.05 25.62 16.35
-rect metal1 25.32 16.05 25.62 16.98
+rect metal1 25.32 15.45 25.62 16.98
 
 rect metal1 23.37 19.02 25.3 19.46
 via1 23.56 19.24
