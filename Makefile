@@ -56,11 +56,14 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym | check
 	@if grep -q "IS MISSING" $@.part; then grep "IS MISSING" $@.part; rm -f $@.part; exit 1; fi
 	@mv $@.part $@
 
-# kit PCell devices, drawn by KLayout
+# Kit PCell devices, drawn by KLayout. The kit's PCell library writes its
+# preprocessed modules under fixed names in the temporary folder and deletes
+# them again, so builds that run side by side (the sign-off's fault copies)
+# each get a temporary folder of their own.
 $(DEVICES): tech/devices.txt tech/devices.py | check
-	@mkdir -p $(@D)
+	@mkdir -p $(@D)/tmp
 	@rm -f $@
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r tech/devices.py \
+	TMPDIR=$(abspath $(@D)/tmp) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r tech/devices.py \
 		-rd list=tech/devices.txt -rd out=$(@D)
 	@touch $@
 

@@ -505,7 +505,7 @@ test fixture-1.1 {every node of the configuration's nodesets is in the extracted
         }
     }
     set result
-} -result {requal_buf_2 {}}
+} -result {requal_buf_2 {} requal_dlat_2 {}}
 
 test fixture-1.2 {a renamed node, an unknown instance and an unknown net are found} -body {
     missing_nodes "xbias VBN VCC VEE requal_bias\n.nodeset v(xbias.pg)=0.5 v(xbias.pgate)=0.5 v(xnone.a)=1 v(vbn)=0.5 v(vbx)=0.5"
