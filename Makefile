@@ -56,11 +56,14 @@ build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym | check
 	@if grep -q "IS MISSING" $@.part; then grep "IS MISSING" $@.part; rm -f $@.part; exit 1; fi
 	@mv $@.part $@
 
-# kit PCell devices, drawn by KLayout
+# Kit PCell devices, drawn by KLayout. The kit's PCell library writes its
+# preprocessed modules under fixed names in the temporary folder and deletes
+# them again, so builds that run side by side (the sign-off's fault copies)
+# each get a temporary folder of their own.
 $(DEVICES): tech/devices.txt tech/devices.py | check
-	@mkdir -p $(@D)
+	@mkdir -p $(@D)/tmp
 	@rm -f $@
-	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r tech/devices.py \
+	TMPDIR=$(abspath $(@D)/tmp) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -r tech/devices.py \
 		-rd list=tech/devices.txt -rd out=$(@D)
 	@touch $@
 
@@ -80,6 +83,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice | check
 # and SPACER for fill cells
 PINS_requal_bias = VBN=output
 PINS_requal_buf_2 = A=input A_N=input Y=output Y_N=output
+PINS_requal_dlat_2 = D=input D_N=input CK=input CK_N=input Q=output Q_N=output
 PINS_requal_fill_1 = SPACER
 PINS_requal_fill_8 = SPACER
 
