@@ -11,6 +11,7 @@ namespace eval cells {
     # kind bias: supply current and pin directions, no timing
     # kind fill: no Liberty, its Verilog model copied
     # kind pair: one differential input pair, each output a copy of one input
+    # kind latch: data and clock pairs, transparent while the clock's true pin is high
     variable cells {
         requal_bias {
             kind bias
@@ -20,6 +21,12 @@ namespace eval cells {
             kind pair
             inputs {A A_N}
             functions {Y A Y_N A_N}
+        }
+        requal_dlat_2 {
+            kind latch
+            data {D D_N}
+            clock {CK CK_N}
+            outputs {Q Q_N}
         }
         requal_fill_1 {
             kind fill

@@ -9,6 +9,7 @@ source [file join $here config.tcl]
 source [file join $here cells.tcl]
 source [file join $here measure.tcl]
 source [file join $here views.tcl]
+source [file join $here latch.tcl]
 
 namespace eval char {
     variable program characterise.tcl
@@ -140,18 +141,13 @@ proc char::edge_times {slew} {
     return [list $lead $ramp [expr {$lead + $ramp + $hold}]]
 }
 
-proc char::pair_deck {task kit setup} {
+# title, models, netlists, supplies, the cell and its fixture
+proc char::deck_head {task kit setup title} {
     variable netlists
     set cell [dict get $task cell]
     set corner [dict get $task corner]
-    set slew [dict get $task slew]
-    set load [dict get $task load]
     set vdd [dict get $corner vdd]
-    set low [expr {$vdd - $cells::swing}]
-    lassign [cells::get $cell inputs] true complement
-    lassign [edge_times $slew] start ramp stop
-
-    set lines [list "* $cell at [dict get $corner name], slew $slew ps, load $load fF"]
+    set lines [list "* $cell at [dict get $corner name], $title"]
     lappend lines {*}[config::model_lines $kit $corner]
     foreach path [lsort [glob -directory $netlists *.spice]] {
         lappend lines ".include [file normalize $path]"
@@ -164,9 +160,22 @@ proc char::pair_deck {task kit setup} {
         lappend nodes [expr {$port eq "vcc" ? "vcc_cell" : $port}]
     }
     lappend lines "xdut $nodes $cell"
-    if {[dict exists $setup fixtures $cell]} {
-        lappend lines {*}[split [dict get $setup fixtures $cell] \n]
+    if {![dict exists $setup fixtures $cell]} {
+        error "[place $task]: the configuration gives the cell no fixture, so VBN would float"
     }
+    lappend lines {*}[split [dict get $setup fixtures $cell] \n]
+    return $lines
+}
+
+proc char::pair_deck {task kit setup} {
+    set cell [dict get $task cell]
+    set slew [dict get $task slew]
+    set load [dict get $task load]
+    set vdd [dict get $task corner vdd]
+    set low [expr {$vdd - $cells::swing}]
+    lassign [cells::get $cell inputs] true complement
+    lassign [edge_times $slew] start ramp stop
+    set lines [deck_head $task $kit $setup "slew $slew ps, load $load fF"]
 
     # the true input rises in the first transient and falls in the second
     set times [list 0 [format %.6gp $start] [format %.6gp [expr {$start + $ramp}]]]
@@ -210,8 +219,12 @@ proc char::place {task {arc ""}} {
     if {$arc ne ""} {
         append text ", arc $arc"
     }
-    append text ", corner [dict get $task corner name], slew [dict get $task slew] ps,\
-        load [dict get $task load] fF"
+    append text ", corner [dict get $task corner name]"
+    if {[dict get $task type] eq "latch_constraint"} {
+        append text ", D slew [dict get $task slew] ps, CK slew [dict get $task clock_slew] ps"
+    } else {
+        append text ", slew [dict get $task slew] ps, load [dict get $task load] fF"
+    }
     return $text
 }
 
@@ -219,22 +232,44 @@ proc char::tasks {corners} {
     set tasks {}
     foreach corner $corners {
         foreach cell [cells::names] {
-            if {[cells::kind $cell] ne "pair"} {
+            set kind [cells::kind $cell]
+            if {$kind ni {pair latch}} {
+                continue
+            }
+            set type [expr {$kind eq "pair" ? "pair" : "latch_delay"}]
+            set i 0
+            foreach slew $cells::slews {
+                set j 0
+                foreach load $cells::loads {
+                    lappend tasks [dict create type $type cell $cell corner $corner slew $slew \
+                        load $load name "$cell.[dict get $corner name].s$i.l$j"]
+                    incr j
+                }
+                incr i
+            }
+            if {$kind ne "latch"} {
                 continue
             }
             set i 0
             foreach slew $cells::slews {
                 set j 0
-                foreach load $cells::loads {
-                    lappend tasks [dict create cell $cell corner $corner slew $slew load $load \
-                        name "$cell.[dict get $corner name].s$i.l$j"]
+                foreach clock_slew $cells::slews {
+                    lappend tasks [dict create type latch_constraint cell $cell corner $corner \
+                        slew $slew clock_slew $clock_slew name "$cell.[dict get $corner name].d$i.c$j"]
                     incr j
                 }
                 incr i
             }
         }
     }
-    return $tasks
+
+    # the long constraint runs first, so that the workers end together
+    return [lsort -command char::by_length $tasks]
+}
+
+proc char::by_length {first second} {
+    set order {latch_constraint 0 latch_delay 1 pair 2}
+    return [expr {[dict get $order [dict get $first type]] - [dict get $order [dict get $second type]]}]
 }
 
 # Worker pool: one folder a worker, one ngspice (one thread) at a time in each.
@@ -249,8 +284,14 @@ proc char::start {worker folder kit setup} {
     set task [lindex $queue 0]
     set queue [lrange $queue 1 end]
     set name [dict get $task name]
-    write_text [file join $folder $name.sp] [pair_deck $task $kit $setup]
-    file delete -force [file join $folder $name.rise.txt] [file join $folder $name.fall.txt]
+    set deck [dict get {pair char::pair_deck latch_delay latch::delay_deck
+        latch_constraint latch::constraint_deck} [dict get $task type]]
+    if {[catch {$deck $task $kit $setup} text]} {
+        set failure $text
+        return
+    }
+    write_text [file join $folder $name.sp] $text
+    file delete -force {*}[glob -nocomplain -directory $folder $name.*.txt]
     set command [list env -C $folder OMP_NUM_THREADS=1 ngspice -b $name.sp]
     if {[catch {open "|$command 2>@1" r} channel]} {
         set failure "[place $task]: cannot start ngspice: $channel"
@@ -281,7 +322,7 @@ proc char::output {worker folder kit setup task channel log} {
         set problem [run_problem $status $message $log]
         if {$problem ne ""} {
             set failure "[place $task]: ngspice $problem (see [file join $folder $name.log])"
-        } elseif {[catch {record $task [file join $folder $name]} message]} {
+        } elseif {[catch {record_task $task [file join $folder $name] $log} message]} {
             set failure $message
         }
     }
@@ -299,6 +340,23 @@ proc char::run_problem {status message log} {
         }
     }
     return ""
+}
+
+proc char::record_task {task base log} {
+    variable results
+    switch -- [dict get $task type] {
+        pair {
+            record $task $base
+        }
+        latch_delay {
+            lassign [latch::record_delay $task $base] key figures
+            dict set results $key $figures
+        }
+        latch_constraint {
+            lassign [latch::record_constraint $task $log] key figures
+            dict set results $key $figures
+        }
+    }
 }
 
 # Figures of one grid point of a pair cell, from the runs of its two edges
@@ -397,6 +455,31 @@ proc char::grid_table {cell corner figure} {
     return $table
 }
 
+# a constraint of D over the grid of D slew by CK slew
+proc char::constraint_table {cell corner kind} {
+    variable results
+    set table [dict create]
+    foreach slew $cells::slews {
+        foreach clock_slew $cells::slews {
+            set key [list $cell $corner constraint $slew $clock_slew]
+            if {![dict exists $results $key constraint $kind]} {
+                fail "$cell, corner $corner, D slew $slew ps, CK slew $clock_slew ps: no $kind"
+            }
+            dict set table $slew $clock_slew [dict get $results $key constraint $kind]
+        }
+    }
+    return $table
+}
+
+proc char::halved {table} {
+    dict for {slew row} $table {
+        dict for {load value} $row {
+            dict set table $slew $load [expr {$value / 2.0}]
+        }
+    }
+    return $table
+}
+
 # mean over the grid
 proc char::grid_mean {cell corner figure} {
     set sum 0.0
@@ -419,7 +502,7 @@ proc char::cell_figures {cell corner} {
             set sum 0.0
             set count 0
             foreach other [cells::names] {
-                if {[cells::kind $other] ne "pair"} {
+                if {[cells::kind $other] ni {pair latch}} {
                     continue
                 }
                 foreach state [dict keys [dict get [grid_table $other $corner bias_leakage] \
@@ -469,8 +552,87 @@ proc char::cell_figures {cell corner} {
             }
             dict set figures arcs $arcs
         }
+        latch {
+            lassign [latch::pins $cell] d d_n ck ck_n q q_n
+            set leakage {}
+            set first [dict get [grid_table $cell $corner leakage] [lindex $cells::slews 0] \
+                [lindex $cells::loads 0]]
+            foreach state [lsort [dict keys $first]] {
+                lappend leakage $state [grid_mean $cell $corner [list leakage $state]]
+            }
+            dict set figures leakage $leakage
+            set capacitance {}
+            foreach pin [list $d $d_n $ck $ck_n] {
+                lappend capacitance $pin [list \
+                    [grid_mean $cell $corner [list capacitance $pin rise]] \
+                    [grid_mean $cell $corner [list capacitance $pin fall]]]
+            }
+            dict set figures capacitance $capacitance
+
+            # each output carries half of the cell's energy at an edge
+            set arcs {}
+            foreach {input output rise fall} [list $d $q d_rise d_fall $d_n $q_n d_fall d_rise \
+                    $ck $q ck_rise ck_fall $ck_n $q_n ck_fall ck_rise] {
+                set tables [dict create]
+                foreach figure {delay_rise delay_fall slew_rise slew_fall} {
+                    dict set tables $figure [grid_table $cell $corner [list arc "$input $output" $figure]]
+                }
+                dict set tables energy_rise [halved [grid_table $cell $corner [list energy $rise]]]
+                dict set tables energy_fall [halved [grid_table $cell $corner [list energy $fall]]]
+                lappend arcs [list $input $output] $tables
+            }
+            dict set figures arcs $arcs
+            set constraints {}
+            foreach kind {setup_rise setup_fall hold_rise hold_fall} {
+                lappend constraints $kind [constraint_table $cell $corner $kind]
+            }
+            dict set figures constraints $constraints
+            dict set figures pins [list $d $d_n $ck $ck_n $q $q_n]
+        }
     }
     return $figures
+}
+
+# Verilog delays and limits of a cell at one grid point; the larger of the
+# two edges of D sets each limit
+proc char::specify_entries {cell corner slew load} {
+    set entries {}
+    switch -- [cells::kind $cell] {
+        pair {
+            foreach {output input} [cells::get $cell functions] {
+                set figures [dict get [grid_table $cell $corner [list arc "$input $output"]] $slew $load]
+                lappend entries [list path $input $output [dict get $figures delay_rise] \
+                    [dict get $figures delay_fall]]
+            }
+        }
+        latch {
+            lassign [latch::pins $cell] d d_n ck ck_n q q_n
+            foreach {input output kind} [list $d $q path $d_n $q_n path $ck $q posedge $ck_n $q_n negedge] {
+                set figures [dict get [grid_table $cell $corner [list arc "$input $output"]] $slew $load]
+                set rise [dict get $figures delay_rise]
+                set fall [dict get $figures delay_fall]
+                if {$kind eq "path"} {
+                    lappend entries [list path $input $output $rise $fall]
+                } else {
+                    set data [expr {$output eq $q ? $d : $d_n}]
+                    lappend entries [list edge $kind $input $output $data $rise $fall]
+                }
+            }
+            foreach data [list $d $d_n] clock [list $ck $ck_n] edge {negedge posedge} {
+                foreach constraint {setup hold} {
+                    set limit [tcl::mathfunc::max \
+                        [dict get [constraint_table $cell $corner ${constraint}_rise] $slew $slew] \
+                        [dict get [constraint_table $cell $corner ${constraint}_fall] $slew $slew]]
+                    if {$constraint eq "setup"} {
+                        lappend entries [list setup $data $edge $clock $limit]
+                    } else {
+                        lappend entries [list hold $edge $clock $data $limit]
+                    }
+                }
+            }
+        }
+    }
+    return $entries
 }
 
 proc char::main {arguments} {
@@ -518,15 +680,10 @@ proc char::main {arguments} {
         foreach cell [cells::names] {
             set model [file join $sources $cell $cell.v]
             set text [read_text $model]
-            if {[cells::kind $cell] eq "pair"} {
-                set delays {}
-                foreach {output input} [cells::get $cell functions] {
-                    set figures [dict get [grid_table $cell $typical [list arc "$input $output"]] $slew $load]
-                    lappend delays [list $input $output [dict get $figures delay_rise] \
-                        [dict get $figures delay_fall]]
-                }
+            set entries [specify_entries $cell $typical $slew $load]
+            if {$entries ne ""} {
                 set source "the ${library}_$typical Liberty, slew $slew ps and load $load fF"
-                if {[catch {views::specify $text $delays $source} text]} {
+                if {[catch {views::specify $text $entries $source} text]} {
                     fail "$model: $text"
                 }
             }

@@ -97,6 +97,12 @@ proc views::liberty {library corner slews loads cells} {
         "    index_1 (\"[row $slews]\");" \
         "    index_2 (\"[row $loads]\");" \
         "  \}" \
+        "  lu_table_template (requal_constraint) \{" \
+        "    variable_1 : constrained_pin_transition;" \
+        "    variable_2 : related_pin_transition;" \
+        "    index_1 (\"[row $slews]\");" \
+        "    index_2 (\"[row $slews]\");" \
+        "  \}" \
         "  power_lut_template (requal_energy) \{" \
         "    variable_1 : input_transition_time;" \
         "    variable_2 : total_output_net_capacitance;" \
@@ -126,6 +132,9 @@ proc views::cell_text {cell slews loads max_slew max_load} {
         }
         pair {
             lappend lines {*}[pair_text $cell $slews $loads $max_slew $max_load]
+        }
+        latch {
+            lappend lines {*}[latch_text $cell $slews $loads $max_slew $max_load]
         }
         default {
             error "$name: kind [dict get $cell kind] has no Liberty writer"
@@ -178,9 +187,97 @@ proc views::pair_text {cell slews loads max_slew max_load} {
     return $lines
 }
 
-# Verilog model with its generated specify part replaced. delays is a list
-# of {input output rise_ps fall_ps}; Verilog takes them in ns.
-proc views::specify {text delays source} {
+proc views::leakage_lines {leakage} {
+    set total 0.0
+    foreach {when value} $leakage {
+        set total [expr {$total + [number $value]}]
+    }
+    set lines [list "    cell_leakage_power : [number [expr {$total / ([llength $leakage] / 2)}]];"]
+    foreach {when value} $leakage {
+        lappend lines "    leakage_power () \{" "      when : \"$when\";" \
+            "      value : [number $value];" "    \}"
+    }
+    return $lines
+}
+
+proc views::timing_lines {slews loads related sense type tables} {
+    set lines [list "      timing () \{" "        related_pin : \"$related\";"]
+    if {$sense ne ""} {
+        lappend lines "        timing_sense : $sense;"
+    }
+    lappend lines "        timing_type : $type;"
+    foreach {kind key} {cell_rise delay_rise cell_fall delay_fall \
+            rise_transition slew_rise fall_transition slew_fall} {
+        lappend lines [table "        " $kind requal_delay $slews $loads [dict get $tables $key]]
+    }
+    lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$related\";"
+    foreach {kind key} {rise_power energy_rise fall_power energy_fall} {
+        lappend lines [table "        " $kind requal_energy $slews $loads [dict get $tables $key]]
+    }
+    lappend lines "      \}"
+    return $lines
+}
+
+# A latch cell's figures: leakage and capacitance as a pair cell's, arcs
+# "D Q", "D_N Q_N", "CK Q" and "CK_N Q_N", and constraints setup_rise,
+# setup_fall, hold_rise and hold_fall of D, by D slew and CK slew. The
+# complementary half is a second latch that follows D_N while CK_N is low.
+proc views::latch_text {cell slews loads max_slew max_load} {
+    lassign [dict get $cell pins] d d_n ck ck_n q q_n
+    set lines [leakage_lines [dict get $cell leakage]]
+    lappend lines "    latch (IQ, IQN) \{" "      enable : \"$ck\";" "      data_in : \"$d\";" "    \}" \
+        "    latch (IQ2, IQN2) \{" "      enable : \"!$ck_n\";" "      data_in : \"$d_n\";" "    \}"
+    set constraints [dict get $cell constraints]
+    set capacitance [dict get $cell capacitance]
+
+    # data pins and their constraints against the closing edge
+    foreach pin [list $d $d_n] clock [list $ck $ck_n] edge {falling rising} \
+            rise {rise fall} fall {fall rise} {
+        lassign [dict get $capacitance $pin] rise_capacitance fall_capacitance
+        lappend lines "    pin ($pin) \{" "      direction : input;" \
+            "      capacitance : [number [expr {($rise_capacitance + $fall_capacitance) / 2.0}]];" \
+            "      rise_capacitance : [number $rise_capacitance];" \
+            "      fall_capacitance : [number $fall_capacitance];" \
+            "      max_transition : $max_slew;"
+        foreach constraint {setup hold} {
+            lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
+                "        timing_type : ${constraint}_$edge;" \
+                [table "        " rise_constraint requal_constraint $slews $slews \
+                    [dict get $constraints ${constraint}_$rise]] \
+                [table "        " fall_constraint requal_constraint $slews $slews \
+                    [dict get $constraints ${constraint}_$fall]] \
+                "      \}"
+        }
+        lappend lines "    \}"
+    }
+
+    foreach pin [list $ck $ck_n] {
+        lassign [dict get $capacitance $pin] rise_capacitance fall_capacitance
+        lappend lines "    pin ($pin) \{" "      direction : input;" "      clock : true;" \
+            "      capacitance : [number [expr {($rise_capacitance + $fall_capacitance) / 2.0}]];" \
+            "      rise_capacitance : [number $rise_capacitance];" \
+            "      fall_capacitance : [number $fall_capacitance];" \
+            "      max_transition : $max_slew;" "    \}"
+    }
+
+    set arcs [dict get $cell arcs]
+    foreach output [list $q $q_n] state {IQ IQ2} data [list $d $d_n] clock [list $ck $ck_n] \
+            edge {rising_edge falling_edge} {
+        lappend lines "    pin ($output) \{" "      direction : output;" "      function : \"$state\";" \
+            "      max_capacitance : $max_load;"
+        lappend lines {*}[timing_lines $slews $loads $data positive_unate combinational \
+            [dict get $arcs [list $data $output]]]
+        lappend lines {*}[timing_lines $slews $loads $clock "" $edge [dict get $arcs [list $clock $output]]]
+        lappend lines "    \}"
+    }
+    return $lines
+}
+
+# Verilog model with its generated specify part replaced. Each entry of
+# lines is one of {path IN OUT RISE FALL}, {edge EDGE CLOCK OUT DATA RISE FALL},
+# {setup DATA EDGE CLOCK LIMIT} or {hold EDGE CLOCK DATA LIMIT}, in ps;
+# Verilog takes them in ns.
+proc views::specify {text entries source} {
     variable marker_begin
     variable marker_end
     set lines [split $text \n]
@@ -194,15 +291,39 @@ proc views::specify {text delays source} {
     regexp {^(\s*)} [lindex $lines $begin] -> indent
 
     set part [list "$indent$marker_begin" "$indent// Written by char/characterise.tcl from $source."]
-    if {[llength $delays] > 0} {
+    if {[llength $entries] > 0} {
         lappend part "${indent}specify"
-        foreach delay $delays {
-            lassign $delay input output rise fall
-            lappend part [format "%s    (%s => %s) = (%s, %s);" $indent $input $output \
-                [format %.4f [expr {$rise / 1000.0}]] [format %.4f [expr {$fall / 1000.0}]]]
+        foreach entry $entries {
+            lappend part "$indent    [specify_line $entry]"
         }
         lappend part "${indent}endspecify"
     }
     lappend part "$indent$marker_end"
     return [join [concat [lrange $lines 0 $begin-1] $part [lrange $lines $end+1 end]] \n]
+}
+
+proc views::ns {ps} {
+    return [format %.4f [expr {[number $ps] / 1000.0}]]
+}
+
+proc views::specify_line {entry} {
+    switch -- [lindex $entry 0] {
+        path {
+            lassign $entry - input output rise fall
+            return "($input => $output) = ([ns $rise], [ns $fall]);"
+        }
+        edge {
+            lassign $entry - edge clock output data rise fall
+            return "($edge $clock => ($output +: $data)) = ([ns $rise], [ns $fall]);"
+        }
+        setup {
+            lassign $entry - data edge clock limit
+            return "\$setup($data, $edge $clock, [ns $limit]);"
+        }
+        hold {
+            lassign $entry - edge clock data limit
+            return "\$hold($edge $clock, $data, [ns $limit]);"
+        }
+    }
+    error "specify entry '$entry' not understood"
 }

@@ -13,6 +13,7 @@ source [file join $root char config.tcl]
 source [file join $root char cells.tcl]
 source [file join $root char measure.tcl]
 source [file join $root char views.tcl]
+source [file join $root char latch.tcl]
 
 proc read_text {path} {
     set channel [open $path r]
@@ -282,15 +283,15 @@ test views-1.6 {the bias cell gets its supply and pin, fill cells no entry} -bod
 set model "module m (input A, output Y);\n    assign Y = A;\n\n    // begin generated specify (char/)\n    // old\n    // end generated specify\nendmodule\n"
 
 test views-2.1 {specify delays in ns between the markers} -body {
-    views::specify $model {{A Y 4.21 6.04}} "test source"
+    views::specify $model {{path A Y 4.21 6.04}} "test source"
 } -result "module m (input A, output Y);\n    assign Y = A;\n\n    // begin generated specify (char/)\n    // Written by char/characterise.tcl from test source.\n    specify\n        (A => Y) = (0.0042, 0.0060);\n    endspecify\n    // end generated specify\nendmodule\n"
 
 test views-2.2 {a model without markers fails} -body {
-    views::specify "module m;\nendmodule\n" {{A Y 1 1}} x
+    views::specify "module m;\nendmodule\n" {{path A Y 1 1}} x
 } -returnCodes error -result {the model has no single generated specify part}
 
 test views-2.3 {a model with two generated parts fails} -body {
-    views::specify "$model$model" {{A Y 1 1}} x
+    views::specify "$model$model" {{path A Y 1 1}} x
 } -returnCodes error -result {the model has no single generated specify part}
 
 # A whole run on the ideal stand-in of tests/cases/char/standin: a 2 mA switch
@@ -404,6 +405,126 @@ test standin-1.8 {the models without timing are copied unchanged} -body {
         [read_text [file join $root cells requal_bias requal_bias.v]]
 } -result 1
 
+# The ideal latch of the stand-in: its state follows D through 1 ps while CK
+# is above CK_N, so D must lead the closing edge by about ln(2) ps to be
+# stored (setup), and may change about as long before it without harm (hold).
+
+proc constraint_rows {text cell pin type} {
+    set body [cell_body $text $cell]
+    if {![regexp [string map [list PIN $pin TYPE $type] {pin \(PIN\) \{.*?timing_type : TYPE;(.*?)\n      \}}] \
+            $body -> timing]} {
+        error "no $type on $cell/$pin"
+    }
+    set result {}
+    foreach kind {rise_constraint fall_constraint} {
+        regexp [string map [list KIND $kind] {KIND \(requal_constraint\) \{.*?values \((.*?)\);}] $timing -> values
+        lappend result [lmap row [regexp -all -inline {"[^"]*"} $values] {split [string trim $row \"] ,}]
+    }
+    return $result
+}
+
+test standin-2.1 {setup is positive and hold negative, about ln(2) ps each way} -body {
+    lassign [constraint_rows $standin_lib requal_dlat_2 D setup_falling] rise fall
+    lassign [constraint_rows $standin_lib requal_dlat_2 D hold_falling] hold_rise hold_fall
+    set setup [lindex $rise 0 0]
+    set hold [lindex $hold_rise 0 0]
+    list [expr {$setup > 0 && abs($setup - log(2)) < 1.0}] [expr {$hold < 0 && abs($hold + log(2)) < 1.0}] \
+        [expr {abs([lindex $fall 0 0] - $setup) < 0.3}]
+} -result {1 1 1}
+
+test standin-2.2 {D_N carries the constraints of D with its edges exchanged} -body {
+    lassign [constraint_rows $standin_lib requal_dlat_2 D setup_falling] rise fall
+    lassign [constraint_rows $standin_lib requal_dlat_2 D_N setup_rising] rise_n fall_n
+    list [expr {$rise_n eq $fall}] [expr {$fall_n eq $rise}]
+} -result {1 1}
+
+# 0.69 R C of the output with 10 fF inside and 60 fF of load, plus ln(2) ps for the state
+test standin-2.3 {D to Q and CK to Q against 0.69 R C} -body {
+    set expected [expr {0.69 * 150 * 70e-15 * 1e12 + log(2)}]
+    set transparent [lindex [liberty_table $standin_lib requal_dlat_2 Q cell_rise] 0 2]
+    set body [cell_body $standin_lib requal_dlat_2]
+    set timing [lindex [regexp -all -inline {related_pin : "CK";[^\}]*timing_type : rising_edge;[^\}]*cell_rise[^\}]*\}} $body] 0]
+    regexp {values \("[^"]*"} $timing first
+    set opening [string trim [lindex [split [string range $first 9 end-1] ,] 2]]
+    list [near $transparent $expected 1.0] [near $opening $expected 1.0]
+} -result {1 1}
+
+# constraint logs
+set constraint_task [dict create type latch_constraint cell requal_dlat_2 \
+    corner [dict create name tt vdd 2.5 temp 27] slew 5 clock_slew 25 name test]
+set good_log "knee setup_rise 1 0 1.2e-12\nknee setup_fall 1 0 1.1e-12\nknee hold_rise 1 0 -9e-13\nknee hold_fall 1 0 -8e-13\n"
+
+test latch-1.1 {knees of a constraint run, in ps} -body {
+    lassign [latch::record_constraint $constraint_task $good_log] key figures
+    list $key [lmap {kind value} [dict get $figures constraint] {list $kind [format %.2f $value]}]
+} -result {{requal_dlat_2 tt constraint 5 25} {{setup_rise 1.20} {setup_fall 1.10} {hold_rise -0.90} {hold_fall -0.80}}}
+
+foreach {number change pattern} {
+    2 {knee hold_fall 1 0 -8e-13} {*hold of D fall*the search printed 0 results}
+    3 {knee setup_rise 1 0 1.2e-12} {*setup of D rise*the search printed 2 results}
+} {
+    test latch-1.$number "a search that printed a wrong count of results fails" -body {
+        if {$number == 2} {
+            set log [string map [list "$change\n" ""] $good_log]
+        } else {
+            set log "$good_log$change\n"
+        }
+        latch::record_constraint $constraint_task $log
+    } -returnCodes error -match glob -result $pattern
+}
+
+foreach {number line pattern} {
+    4 {knee setup_rise 0 0 2.5e-11} {*setup of D rise*does not hold the knee (works at the late end: 0, at the early end: 0)}
+    5 {knee setup_rise 1 1 -2.5e-11} {*setup of D rise*does not hold the knee (works at the late end: 1, at the early end: 1)}
+    6 {knee setup_rise 1 0 nan} {*setup of D rise*'nan' is not a number}
+} {
+    test latch-1.$number "a search that does not resolve fails: $line" -body {
+        latch::record_constraint $constraint_task \
+            [string map [list "knee setup_rise 1 0 1.2e-12" $line] $good_log]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test latch-1.7 {each search expects the stored level its constraint keeps} -body {
+    lmap kind {setup_rise setup_fall hold_rise hold_fall} {
+        set lines [latch::search $kind d d_n ck ck_n q q_n 2.2 2.5 8.3 8.3 700]
+        regexp {let works = \((-?1) \*} [join $lines \n] -> sign
+        set sign
+    }
+} -result {1 -1 -1 1}
+
+# Verilog limits: the larger of the two edges of D, whichever it is
+source [file join $root char characterise.tcl]
+
+proc latch_results {setup_rise setup_fall hold_rise hold_fall} {
+    set results [dict create]
+    foreach slew $cells::slews {
+        foreach other $cells::slews {
+            dict set results [list requal_dlat_2 tt constraint $slew $other] constraint \
+                [dict create setup_rise $setup_rise setup_fall $setup_fall hold_rise $hold_rise hold_fall $hold_fall]
+        }
+        foreach load $cells::loads {
+            foreach arc {{D Q} {D_N Q_N} {CK Q} {CK_N Q_N}} {
+                dict set results [list requal_dlat_2 tt $slew $load] arc $arc \
+                    [dict create delay_rise 5.0 delay_fall 6.0 slew_rise 7.0 slew_fall 8.0]
+            }
+        }
+    }
+    return $results
+}
+
+foreach {number values expected} {
+    1 {2.0 1.5 -1.0 -1.2} {0.0020 -0.0010}
+    2 {1.5 2.0 -1.2 -1.0} {0.0020 -0.0010}
+} {
+    test specify-1.$number "setup and hold limits are the larger edge: $values" -body {
+        set char::results [latch_results {*}$values]
+        set lines [lmap entry [char::specify_entries requal_dlat_2 tt 25 20] {views::specify_line $entry}]
+        regexp {\$setup\(D, negedge CK, (\S+)\);} [join $lines \n] -> setup
+        regexp {\$hold\(negedge CK, D, (\S+)\);} [join $lines \n] -> hold
+        list $setup $hold
+    } -result $expected
+}
+
 # Failing runs
 
 test run-1.1 {-jobs 0 fails} -body {
@@ -424,13 +545,14 @@ test run-1.4 {a missing extracted netlist fails} -body {
     characterise $tree -jobs 1
 } -match glob -result {1 {*build/extracted/requal_buf_2.spice: cannot be read}}
 
-# ngspice stand-ins from tests/cases/char/fake; no Liberty is left behind
+# ngspice stand-ins from tests/cases/char/fake; no Liberty is left behind.
+# The latch's constraint runs start first.
 foreach {number mode pattern} {
-    5 garbled {*requal_buf_2, arc A rise, corner tt, slew 5 ps, load 5 fF: *'2.5.0' is not a number}
-    6 exit {*requal_buf_2, corner tt, slew 5 ps, load 5 fF: ngspice failed*}
-    7 error {*requal_buf_2, corner tt, slew 5 ps, load 5 fF: ngspice reported 'Error: no such device'*}
-    8 silent {*requal_buf_2, arc A rise, corner tt, slew 5 ps, load 5 fF: no data file*}
-    9 flat {*requal_buf_2, arc A -> Y rise, corner tt, slew 5 ps, load 5 fF: v(y) moves from 2.5000 V to 2.5000 V, not a rise}
+    5 garbled {*requal_dlat_2, setup of D rise, corner tt, D slew 5 ps, CK slew 5 ps: '1.2.3e-12' is not a number}
+    6 exit {*requal_dlat_2, corner tt, D slew 5 ps, CK slew 5 ps: ngspice failed*}
+    7 error {*requal_dlat_2, corner tt, D slew 5 ps, CK slew 5 ps: ngspice reported 'Error: no such device'*}
+    8 silent {*requal_dlat_2, setup of D rise, corner tt, D slew 5 ps, CK slew 5 ps: the search printed 0 results}
+    9 flat {*requal_dlat_2, setup of D rise, corner tt, D slew 5 ps, CK slew 5 ps: the bracket * does not hold the knee*}
 } {
     test run-1.$number "ngspice that is $mode fails the run" -setup {
         set tree [standin_root fake_$mode]
@@ -498,14 +620,19 @@ test fixture-1.1 {every node of the configuration's nodesets is in the extracted
     cd $root
     set fixtures [dict get [config::load signoff/requal.toml] fixtures]
     cd $here
-    set result {}
+    set checked 0
+    set missing {}
     dict for {cell fixture} $fixtures {
         if {[regexp -nocase {\.nodeset} $fixture]} {
-            lappend result $cell [missing_nodes $fixture]
+            incr checked
+            set nodes [missing_nodes $fixture]
+            if {$nodes ne ""} {
+                lappend missing $cell $nodes
+            }
         }
     }
-    set result
-} -result {requal_buf_2 {}}
+    list [expr {$checked > 0}] $missing
+} -result {1 {}}
 
 test fixture-1.2 {a renamed node, an unknown instance and an unknown net are found} -body {
     missing_nodes "xbias VBN VCC VEE requal_bias\n.nodeset v(xbias.pg)=0.5 v(xbias.pgate)=0.5 v(xnone.a)=1 v(vbn)=0.5 v(vbx)=0.5"

@@ -6,6 +6,11 @@ name = "requal_buf_2"
 ports = "A A_N Y Y_N VBN VCC VEE"
 fixture = "xbias VBN VCC VEE requal_bias"
 
+[[cell]]
+name = "requal_dlat_2"
+ports = "D D_N CK CK_N Q Q_N VBN VCC VEE"
+fixture = "xbias VBN VCC VEE requal_bias"
+
 [[corner]]
 name = "tt"
 lib = ["lib/requal_tt.lib"]
