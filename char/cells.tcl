@@ -8,6 +8,10 @@ namespace eval cells {
     variable slews {5 25 100}
     variable loads {5 20 60}
 
+    # setup and hold: D slew by CK slew (ps), two points each because every
+    # point costs four searches
+    variable constraint_slews {5 100}
+
     # kind bias: supply current and pin directions, no timing
     # kind fill: no Liberty, its Verilog model copied
     # kind pair: one differential input pair, each output a copy of one input
@@ -41,7 +45,9 @@ namespace eval cells {
 proc cells::grid {} {
     variable slews
     variable loads
-    return [list [lsort -real -unique $slews] [lsort -real -unique $loads]]
+    variable constraint_slews
+    return [list [lsort -real -unique $slews] [lsort -real -unique $loads] \
+        [lsort -real -unique $constraint_slews]]
 }
 
 proc cells::names {} {

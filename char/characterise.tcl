@@ -251,9 +251,9 @@ proc char::tasks {corners} {
                 continue
             }
             set i 0
-            foreach slew $cells::slews {
+            foreach slew $cells::constraint_slews {
                 set j 0
-                foreach clock_slew $cells::slews {
+                foreach clock_slew $cells::constraint_slews {
                     lappend tasks [dict create type latch_constraint cell $cell corner $corner \
                         slew $slew clock_slew $clock_slew name "$cell.[dict get $corner name].d$i.c$j"]
                     incr j
@@ -459,8 +459,8 @@ proc char::grid_table {cell corner figure} {
 proc char::constraint_table {cell corner kind} {
     variable results
     set table [dict create]
-    foreach slew $cells::slews {
-        foreach clock_slew $cells::slews {
+    foreach slew $cells::constraint_slews {
+        foreach clock_slew $cells::constraint_slews {
             set key [list $cell $corner constraint $slew $clock_slew]
             if {![dict exists $results $key constraint $kind]} {
                 fail "$cell, corner $corner, D slew $slew ps, CK slew $clock_slew ps: no $kind"
@@ -593,8 +593,8 @@ proc char::cell_figures {cell corner} {
     return $figures
 }
 
-# Verilog delays and limits of a cell at one grid point; the larger of the
-# two edges of D sets each limit
+# Verilog delays of a cell at one grid point; each limit is the largest of
+# its typical tables, both edges of D
 proc char::specify_entries {cell corner slew load} {
     set entries {}
     switch -- [cells::kind $cell] {
@@ -620,9 +620,14 @@ proc char::specify_entries {cell corner slew load} {
             }
             foreach data [list $d $d_n] clock [list $ck $ck_n] edge {negedge posedge} {
                 foreach constraint {setup hold} {
-                    set limit [tcl::mathfunc::max \
-                        [dict get [constraint_table $cell $corner ${constraint}_rise] $slew $slew] \
-                        [dict get [constraint_table $cell $corner ${constraint}_fall] $slew $slew]]
+                    set limits {}
+                    foreach table [list [constraint_table $cell $corner ${constraint}_rise] \
+                            [constraint_table $cell $corner ${constraint}_fall]] {
+                        dict for {slew row} $table {
+                            lappend limits {*}[dict values $row]
+                        }
+                    }
+                    set limit [tcl::mathfunc::max {*}$limits]
                     if {$constraint eq "setup"} {
                         lappend entries [list setup $data $edge $clock $limit]
                     } else {
@@ -643,7 +648,7 @@ proc char::main {arguments} {
     variable runs
     set options [options $arguments]
     set kit [kit]
-    lassign [cells::grid] cells::slews cells::loads
+    lassign [cells::grid] cells::slews cells::loads cells::constraint_slews
     if {[catch {config::load $configuration} setup] || [catch {config::corners $setup} corners]} {
         fail [expr {[info exists corners] ? $corners : $setup}]
     }
@@ -666,7 +671,8 @@ proc char::main {arguments} {
         set name [dict get $corner name]
         set figures [lmap cell [cells::names] {cell_figures $cell $name}]
         set path [file join [dict get $options -out] ${library}_$name.lib]
-        if {[catch {views::liberty ${library}_$name $corner $cells::slews $cells::loads $figures} text]} {
+        if {[catch {views::liberty ${library}_$name $corner $cells::slews $cells::loads $figures \
+                $cells::constraint_slews} text]} {
             fail "corner $name: $text"
         }
         write_text $path $text

@@ -13,8 +13,8 @@ namespace eval latch {
     # constraint search, ps: where the edges meet, the bracket and its halvings
     variable meet 250.0
     variable bracket 25.0
-    variable halvings 8
-    variable after 300.0
+    variable halvings 6
+    variable after 200.0
 }
 
 # straight ramp from one level to the other, as a pwl list in s
@@ -94,7 +94,7 @@ proc latch::delay_deck {task kit setup} {
     set ck_n_points [list 0 $low [expr {$close * 1e-12}] $low [expr {($close + $fast) * 1e-12}] $high \
         [expr {$open * 1e-12}] $high [expr {($open + $ramp) * 1e-12}] $low]
     set long_stop [expr {$open + $ramp + [set char::hold]}]
-    set long "tran 0.1p [format %.6gp $long_stop] [format %.6gp [expr {$close - 200}]] 2p"
+    set long "tran 0.1p [format %.6gp $long_stop] [format %.6gp [expr {$close - 200}]] 5p"
     lappend lines [alter $ck $ck_points] [alter $ck_n $ck_n_points]
     foreach {edge from to} [list rise $low $high fall $high $low] {
         lappend lines [alter $d [ramp $from $to $change $fast]] [alter $d_n [ramp $to $from $change $fast]] \
@@ -140,7 +140,7 @@ proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop} {
         "alter @v[string tolower $d_n]\[pwl\] = \[ 0 $to \$&d0 $to \$&d1 $from \]" \
         "alter @v[string tolower $ck]\[pwl\] = \[ 0 $high \$&c0 $high \$&c1 $low \]" \
         "alter @v[string tolower $ck_n]\[pwl\] = \[ 0 $low \$&c0 $low \$&c1 $high \]" \
-        "tran 0.1p [format %.6gp $stop] 0 2p" \
+        "tran 0.1p [format %.6gp $stop] 0 10p" \
         "meas tran q_end find v([string tolower $q]) at=[format %.6gp $stop]" \
         "meas tran q_n_end find v([string tolower $q_n]) at=[format %.6gp $stop]" \
         "let works = ($expected * (q_end - q_n_end)) gt [expr {$cells::swing / 2.0}]" \

@@ -44,8 +44,11 @@ proc views::table {indent kind template slews loads table} {
 
 # Liberty of one corner. cells is a list of dicts, each with name, kind,
 # area and the kind's figures (see characterise.tcl).
-proc views::liberty {library corner slews loads cells} {
-    foreach {index values} [list slews $slews loads $loads] {
+proc views::liberty {library corner slews loads cells {constraint_slews {}}} {
+    if {$constraint_slews eq ""} {
+        set constraint_slews $slews
+    }
+    foreach {index values} [list slews $slews loads $loads constraint_slews $constraint_slews] {
         if {[llength $values] < 2} {
             error "the $index index needs at least two values"
         }
@@ -100,8 +103,8 @@ proc views::liberty {library corner slews loads cells} {
         "  lu_table_template (requal_constraint) \{" \
         "    variable_1 : constrained_pin_transition;" \
         "    variable_2 : related_pin_transition;" \
-        "    index_1 (\"[row $slews]\");" \
-        "    index_2 (\"[row $slews]\");" \
+        "    index_1 (\"[row $constraint_slews]\");" \
+        "    index_2 (\"[row $constraint_slews]\");" \
         "  \}" \
         "  power_lut_template (requal_energy) \{" \
         "    variable_1 : input_transition_time;" \
@@ -113,14 +116,14 @@ proc views::liberty {library corner slews loads cells} {
     # fill cells stay out: signoff's pin check wants VBN, which holds no signal
     foreach cell $cells {
         if {[dict get $cell kind] ne "fill"} {
-            lappend text [cell_text $cell $slews $loads $max_slew $max_load]
+            lappend text [cell_text $cell $slews $loads $max_slew $max_load $constraint_slews]
         }
     }
     lappend text "\}"
     return "[join $text \n]\n"
 }
 
-proc views::cell_text {cell slews loads max_slew max_load} {
+proc views::cell_text {cell slews loads max_slew max_load constraint_slews} {
     set name [dict get $cell name]
     set lines [list "  cell ($name) \{" "    area : [number [dict get $cell area]];"]
     switch -- [dict get $cell kind] {
@@ -134,7 +137,7 @@ proc views::cell_text {cell slews loads max_slew max_load} {
             lappend lines {*}[pair_text $cell $slews $loads $max_slew $max_load]
         }
         latch {
-            lappend lines {*}[latch_text $cell $slews $loads $max_slew $max_load]
+            lappend lines {*}[latch_text $cell $slews $loads $max_slew $max_load $constraint_slews]
         }
         default {
             error "$name: kind [dict get $cell kind] has no Liberty writer"
@@ -220,9 +223,10 @@ proc views::timing_lines {slews loads related sense type tables} {
 
 # A latch cell's figures: leakage and capacitance as a pair cell's, arcs
 # "D Q", "D_N Q_N", "CK Q" and "CK_N Q_N", and constraints setup_rise,
-# setup_fall, hold_rise and hold_fall of D, by D slew and CK slew. The
+# setup_fall, hold_rise and hold_fall of D, by D slew and CK slew on the
+# constraint grid. The
 # complementary half is a second latch that follows D_N while CK_N is low.
-proc views::latch_text {cell slews loads max_slew max_load} {
+proc views::latch_text {cell slews loads max_slew max_load constraint_slews} {
     lassign [dict get $cell pins] d d_n ck ck_n q q_n
     set lines [leakage_lines [dict get $cell leakage]]
     lappend lines "    latch (IQ, IQN) \{" "      enable : \"$ck\";" "      data_in : \"$d\";" "    \}" \
@@ -242,9 +246,9 @@ proc views::latch_text {cell slews loads max_slew max_load} {
         foreach constraint {setup hold} {
             lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
                 "        timing_type : ${constraint}_$edge;" \
-                [table "        " rise_constraint requal_constraint $slews $slews \
+                [table "        " rise_constraint requal_constraint $constraint_slews $constraint_slews \
                     [dict get $constraints ${constraint}_$rise]] \
-                [table "        " fall_constraint requal_constraint $slews $slews \
+                [table "        " fall_constraint requal_constraint $constraint_slews $constraint_slews \
                     [dict get $constraints ${constraint}_$fall]] \
                 "      \}"
         }

@@ -222,16 +222,17 @@ test measure-1.9 {a value outside the run fails} -body {
 # Grid and writers
 
 test grid-1.1 {the grid is sorted whichever order it is written in} -body {
-    set saved [list $cells::slews $cells::loads]
+    set saved [list $cells::slews $cells::loads $cells::constraint_slews]
     set result {}
-    foreach slews {{5 25 100} {100 25 5}} loads {{60 5 20} {5 20 60}} {
+    foreach slews {{5 25 100} {100 25 5}} loads {{60 5 20} {5 20 60}} constraint {{100 5} {5 100}} {
         set cells::slews $slews
         set cells::loads $loads
+        set cells::constraint_slews $constraint
         lappend result [cells::grid]
     }
-    lassign $saved cells::slews cells::loads
+    lassign $saved cells::slews cells::loads cells::constraint_slews
     set result
-} -result {{{5 25 100} {5 20 60}} {{5 25 100} {5 20 60}}}
+} -result {{{5 25 100} {5 20 60} {5 100}} {{5 25 100} {5 20 60} {5 100}}}
 
 proc pair_cell {leakage} {
     set table [dict create 5 [dict create 5 1.0 60 2.0] 100 [dict create 5 3.0 60 4.0]]

@@ -22,5 +22,16 @@ module requal_dlat_2 (
     end
 
     // begin generated specify (char/)
+    // Written by char/characterise.tcl from the requal_tt Liberty, slew 25 ps and load 20 fF.
+    specify
+        (D => Q) = (0.0080, 0.0076);
+        (D_N => Q_N) = (0.0080, 0.0076);
+        (posedge CK => (Q +: D)) = (0.0085, 0.0128);
+        (negedge CK_N => (Q_N +: D_N)) = (0.0085, 0.0128);
+        $setup(D, negedge CK, 0.0031);
+        $hold(negedge CK, D, 0.0102);
+        $setup(D_N, posedge CK_N, 0.0031);
+        $hold(posedge CK_N, D_N, 0.0102);
+    endspecify
     // end generated specify
 endmodule
