@@ -697,4 +697,84 @@ test benches-8.8 {missing bias stand-in fails} -body {
     ripple_bench ripple_nosuch nosuch.sp {}
 } -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
 
+# latch.sp: swing, device voltages, supply and clock to Q
+# The cases join the bias stand-in, the requal_buf_2 stand-in of the buffer cases
+# (driver and load) and latch_stub.sp. With VCC at 2.5 V the stand-in's VCEs are
+# Q or Q_N high less ED or EH, ED or EH less T, and VCC less CKL or CKL_N; each
+# case puts one of them just past the latch_vce max of 1.4 V. The bench's steps
+# grow to 1 ns between events, and its figures land within 1.5 mV of the
+# stand-in's.
+
+set latch [file join $benches latch.sp]
+set latch_levels {top_q 0.05 top_qn 0.05 swing_q 0.3 swing_qn 0.3 ed 1.6 eh 1.6 tail 0.7
+    ckl 1.6 ckl_n 1.3 fd1 0.6 fd2 0.6 latch_supply 3m}
+
+proc latch_bench {name {changes {}} {cell latch_stub.sp}} {
+    global cases latch settled levels latch_levels stub
+    set parameters {}
+    dict for {key value} [dict merge $levels $latch_levels $changes] {
+        lappend parameters $key=$value
+    }
+    set path [joined $name [list $stub [file join $cases buffer_stub.sp] [file join $cases $cell]]]
+    bench $name $latch $path "$settled [join $parameters]"
+}
+
+test benches-9.1 {swing_mv is printed for Q and then for Q_N, unequal in both orders} -body {
+    set result {}
+    foreach {q q_n} {0.31 0.249 0.249 0.31} {
+        lassign [dict get [latch_bench latch_${q}_$q_n [list swing_q $q swing_qn $q_n]] swing_mv] first second
+        lappend result [near $first [expr {$q * 1000}] 1.5] [near $second [expr {$q_n * 1000}] 1.5]
+    }
+    set result
+} -result {1 1 1 1}
+
+foreach {case changes about} {
+    9.2 {ckl_n 1.099} {VCC less CKL_N, a clock follower}
+    9.3 {ed 1.049} {Q high less ED, a data transistor}
+    9.4 {eh 2.15 tail 0.749} {EH less T, a clock transistor}
+} {
+    test benches-$case "vce_max_v is the largest VCE, here $about" -body {
+        near [dict get [latch_bench vce_$case $changes] vce_max_v] 1.4018 1.2e-3
+    } -result 1
+}
+
+foreach {case changes about} {
+    9.5 {fd1 1.321} {FD1, a follower sink}
+    9.6 {fd2 1.321} {FD2, the other follower sink}
+    9.7 {tail 1.321 ed 2.0 eh 2.0 ckl 2.0 ckl_n 2.0} {T, the tail}
+} {
+    test benches-$case "vds_max_v is the largest VDS, here $about" -body {
+        near [dict get [latch_bench vds_$case $changes] vds_max_v] 1.3218 1.2e-3
+    } -result 1
+}
+
+test benches-9.8 {supply_ma is the stand-in's 3 mA and balance_mv the swing difference} -body {
+    set figures [latch_bench latch_supply {swing_q 0.3061}]
+    list [near [dict get $figures supply_ma] 3.0 0.01] [near [dict get $figures balance_mv] 6.1 0.05]
+} -result {1 1}
+
+# the stand-in's state moves through 1 ps, so Q crosses its middle about
+# ln(2) ps after CK has crossed its own
+test benches-9.9 {clk_q_ps is from the rising edge of CK to the rising edge of Q} -body {
+    set delay [dict get [latch_bench latch_clk_q] clk_q_ps]
+    list [expr {$delay > 0 && $delay < 3}] [format %.1f $delay]
+} -match glob -result {1 *}
+
+test benches-9.10 {a latch stand-in without an inner node fails} -body {
+    latch_bench latch_no_fd2 {} latch_no_fd2.sp
+} -returnCodes error -match glob -result {*}
+
+# latch_rate.sp: bisection
+# latch_rc.sp holds a square wave of half the clock rate on 150 ohm and 100 fF,
+# so 150 mV of 300 mV needs a half period of 2 RC atanh(0.5), a clock of
+# 1 / (1.099 RC) = 60.7 GHz.
+
+set latch_rate [file join $benches latch_rate.sp]
+
+test benches-9.11 {rate_ghz against 1 / (1.099 RC)} -body {
+    set path [joined latch_rc [list [file join $cases rate_stub.sp] [file join $cases latch_rc.sp]]]
+    set rate [dict get [bench latch_rc $latch_rate $path load=5f] rate_ghz]
+    list [near $rate 60.7 2.0] $rate
+} -match glob -result {1 *}
+
 cleanupTests
