@@ -9,6 +9,7 @@ T {Data and hold pairs} 820 -300 0 0 0.4 0.4 {}
 T {Clock pair} 820 -150 0 0 0.4 0.4 {}
 T {Tail} 460 0 0 0 0.4 0.4 {}
 T {Clock followers} -300 -260 0 0 0.4 0.4 {}
+T {Decoupling} 1200 -50 0 0 0.4 0.4 {}
 N 0 -450 100 -450 {}
 N 100 -450 700 -450 {}
 N 100 -450 100 -430 {}
@@ -70,6 +71,14 @@ N 980 -20 980 10 {}
 N 980 40 980 70 {}
 N 980 70 980 100 {}
 N 1020 40 1050 40 {}
+N 1180 40 1240 40 {}
+N 1280 10 1280 -20 {}
+N 1280 40 1280 70 {}
+N 1280 70 1280 100 {}
+N 1340 40 1400 40 {}
+N 1440 10 1440 -20 {}
+N 1440 40 1440 70 {}
+N 1440 70 1440 100 {}
 C {devices/ipin.sym} 0 -280 0 0 {name=p_D lab=D}
 C {devices/ipin.sym} 800 -280 2 0 {name=p_D_N lab=D_N}
 C {devices/ipin.sym} -280 -140 0 0 {name=p_CK lab=CK}
@@ -206,3 +215,25 @@ C {devices/lab_pin.sym} 920 -80 0 0 {name=l24 sig_type=std_logic lab=CKL_N}
 C {devices/lab_wire.sym} 980 -5 3 0 {name=l25 sig_type=std_logic lab=FD2}
 C {devices/lab_pin.sym} 980 100 0 1 {name=l26 sig_type=std_logic lab=VEE}
 C {devices/lab_pin.sym} 1050 40 0 1 {name=l27 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 40 0 0 {name=MC1
+l=2.7u
+w=20.7u
+ng=2
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 40 0 0 {name=l28 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1280 -20 0 1 {name=l29 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1280 100 0 1 {name=l30 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 40 0 0 {name=MC2
+l=2u
+w=9.4u
+ng=2
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 40 0 0 {name=l31 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1440 -20 0 1 {name=l32 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1440 100 0 1 {name=l33 sig_type=std_logic lab=VEE}
