@@ -106,9 +106,11 @@ proc latch::delay_deck {task kit setup} {
 
 # One bisection of the offset between the edge of D and the closing edge of
 # CK. A setup offset is how long D settles before CK closes, a hold offset
-# how long after it D changes. The search first runs both ends of the
-# bracket, which must work and fail, and prints "knee KIND works_high
-# works_low offset", the smallest offset that worked.
+# how long after it D changes. A trial works when the latch ends with the
+# right level and, for a hold, neither output moved half the swing on the
+# way. The search first runs both ends of the bracket, which must work and
+# fail, and prints "knee KIND works_high works_low offset", the smallest
+# offset that worked.
 proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop} {
     variable meet
     variable bracket
@@ -129,6 +131,25 @@ proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop} {
         set ck_start "[expr {($meet - $half_ck) * 1e-12}]"
     }
 
+    # In a hold search each output must also stand: from before the edges
+    # to the end it may move by less than half the swing either way.
+    set standing {}
+    if {$constraint eq "hold"} {
+        set before [format %.6gp [expr {$meet - $bracket - max($d_ramp, $ck_ramp)}]]
+        set end [format %.6gp $stop]
+        foreach pin [list $q $q_n] {
+            set node "v([string tolower $pin])"
+            set name [string tolower $pin]
+            lappend standing "meas tran ${name}_start find $node at=$before" \
+                "meas tran ${name}_lowest min $node from=$before to=$end" \
+                "meas tran ${name}_highest max $node from=$before to=$end" \
+                "let ${name}_down = ${name}_start - ${name}_lowest" \
+                "let ${name}_up = ${name}_highest - ${name}_start" \
+                "let ${name}_moved = (${name}_down + ${name}_up + abs(${name}_down - ${name}_up)) / 2" \
+                "let works = works * (${name}_moved lt [expr {$cells::swing / 2.0}])"
+        }
+    }
+
     set lines [list "* search $kind" "set low = [expr {-$bracket * 1e-12}]" \
         "set high = [expr {$bracket * 1e-12}]" "set step = 0" "set works_high = 0" \
         "set works_low = 0" "repeat [expr {$halvings + 2}]" \
@@ -144,6 +165,7 @@ proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop} {
         "meas tran q_end find v([string tolower $q]) at=[format %.6gp $stop]" \
         "meas tran q_n_end find v([string tolower $q_n]) at=[format %.6gp $stop]" \
         "let works = ($expected * (q_end - q_n_end)) gt [expr {$cells::swing / 2.0}]" \
+        {*}$standing \
         "set works = \"\$&works\"" \
         "if \$step = 0" "set works_high = \$works" "else" "if \$step = 1" "set works_low = \$works" \
         "else" "if \$works" "set high = \$offset" "else" "set low = \$offset" "end" "end" "end" \
