@@ -15,6 +15,9 @@ namespace eval latch {
     variable bracket 25.0
     variable halvings 6
     variable after 200.0
+    # largest time step of a trial, ps; 10 ps lost a trial near the knee
+    # at ss with 100 ps slews to a time step too small
+    variable step 5.0
 }
 
 # straight ramp from one level to the other, as a pwl list in s
@@ -115,6 +118,7 @@ proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop} {
     variable meet
     variable bracket
     variable halvings
+    variable step
     lassign [split $kind _] constraint edge
     set from [expr {$edge eq "rise" ? $low : $high}]
     set to [expr {$edge eq "rise" ? $high : $low}]
@@ -161,7 +165,7 @@ proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop} {
         "alter @v[string tolower $d_n]\[pwl\] = \[ 0 $to \$&d0 $to \$&d1 $from \]" \
         "alter @v[string tolower $ck]\[pwl\] = \[ 0 $high \$&c0 $high \$&c1 $low \]" \
         "alter @v[string tolower $ck_n]\[pwl\] = \[ 0 $low \$&c0 $low \$&c1 $high \]" \
-        "tran 0.1p [format %.6gp $stop] 0 10p" \
+        "tran 0.1p [format %.6gp $stop] 0 [format %.6gp $step]" \
         "meas tran q_end find v([string tolower $q]) at=[format %.6gp $stop]" \
         "meas tran q_n_end find v([string tolower $q_n]) at=[format %.6gp $stop]" \
         "let works = ($expected * (q_end - q_n_end)) gt [expr {$cells::swing / 2.0}]" \
