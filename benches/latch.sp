@@ -65,7 +65,7 @@ let vce_upper = (vce_d + vce_h + abs(vce_d - vce_h)) / 2
 let vce_lower = (vce_c + vce_f + abs(vce_c - vce_f)) / 2
 let vce_all = (vce_upper + vce_lower + abs(vce_upper - vce_lower)) / 2
 let vds_f = (v(x1.fd1) + v(x1.fd2) + abs(v(x1.fd1) - v(x1.fd2))) / 2
-let vds_all = (vds_f + v(x1.t) + abs(vds_f - v(x1.t))) / 2
+let vds_all = (vds_f + v(x1.td) + abs(vds_f - v(x1.td))) / 2
 meas tran vce_all_max max vce_all
 meas tran vds_all_max max vds_all
 

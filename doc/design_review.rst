@@ -46,8 +46,10 @@ First review
      - Swing rows are taken settled; the amplitude at speed belongs to the
        rate row (at least 150 mV), and the latch loop is held to about 8 fF
        a node.
-     - Later: latch, buffer and divider swing rows, div2_rate, and the first
-       latch extraction in the template notes.
+     - Now: buffer_swing and latch_swing at every corner, supply and
+       temperature end, and the loop capacitances of the first latch
+       extraction in Row template, Template height. Later: div2_swing and
+       div2_rate.
    * - 4
      - One buffer on I and none on Q moves the phase of Q to 85 degrees.
      - medium
@@ -59,7 +61,9 @@ First review
      - medium
      - A limiting clock stage at the divider input, and a CK max_transition
        in Liberty.
-     - Later: div2_slow_edges and the fault that removes the stage.
+     - Now: the latch's Liberty gives CK and CK_N a max_transition of
+       100 ps, the top of its grid. Later: div2_slow_edges and the fault
+       that removes the stage.
    * - 6
      - A switched emitter follower resets to VCC - VBE, which saturates a
        tree driven at L0, and an L1 output has no legal sink.
@@ -73,7 +77,10 @@ First review
      - The characteriser writes what it measures; if the item fails for this
        reason it is listed with a 'tool:' reason and an own energy check
        stands in.
-     - Later: the first characterised cell.
+     - Now: the item failed on requal_buf_2 and requal_dlat_2 for this
+       reason and stands in signoff/pending with a 'tool:' reason. The
+       characteriser's own tests check its energy against VCC C dV on an
+       ideal switch.
 
 Second review
 -------------
@@ -130,7 +137,10 @@ Second review
        the start of a 1 us ramp. The buffer, latch and divider benches will
        also take tail VDS through the ramp.
      - Now: bias_startup_tail_vds, a 2 mA tail under a degenerated HBT with
-       its base at VCC, at most 1.14 V. Later: plan:case:tail_vds_powerup.
+       its base at VCC, at most 1.14 V, and buffer_vds and latch_vds, each
+       the highest tail and sink VDS of its bench from the start of the
+       supply ramp. Later: the divider bench, under
+       plan:case:tail_vds_powerup.
    * - 6
      - Two bias cells on one VBN can block each other's start-up if the
        start-up senses VBN, leaving every tail at half current.
@@ -138,6 +148,67 @@ Second review
      - The start-up of requal_bias senses its own Q1 current, never VBN.
      - Now: bias_shared, two cells on one VBN with the second powered 2 us
        later, row bias_shared_unit_current.
+
+Routed-block review
+-------------------
+
+A trial block of four buffers and two bias cells in two rows, placed and
+routed by OpenROAD, then checked with the kit's DRC, raised five more
+findings. They concern the block more than the cells, so most of what covers
+them comes with requal_clkgen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 8
+     - The power grid's Via1 arrays land next to our own cuts in the VEE
+       band of requal_bias, and the kit's DRC reports V1.b spacing errors.
+     - high
+     - No Via1, Via2 or Via3 cut in the VCC and VEE bands and no Via3 cut
+       in the VBN band. The template refuses such a cut, and requal_bias
+       was redrawn to keep its cuts out.
+     - Now: template-4.1 to template-4.13 and template-5.1 to
+       template-5.5, and the drawn checks of every cell. Later: the DRC of
+       the routed block.
+   * - 9
+     - VBN routed as an ordinary net stops detailed routing, or is wired
+       round the fill cells' rails so that layout and database disagree.
+     - high
+     - VBN is joined by abutment within a row, with one requal_bias a row,
+       and is never routed. Each row's VBN is its own net.
+     - Now: every cell, fill included, carries the Metal3 bias rail at the
+       same place (abutment check). Later: the block flow, which must fail
+       on a row without requal_bias, and plan:case:vbn_pin_access.
+   * - 10
+     - One VBN shared by two rows sees each row's VEE drop as a tail
+       current error of about 12%.
+     - high
+     - Every tail mirrors a diode on its own row's VEE, as in finding 9.
+     - Later: the rail-segment check of the routed block
+       (plan:case:rail_segments) and the divider's rate row on its own
+       bias.
+   * - 11
+     - A strap's via stack carries 4.2 mA through 10 cuts rated 0.4 mA
+       each.
+     - medium
+     - One cut for each 0.4 mA at every level of a strap's stack.
+     - Later: the rail-segment check of the routed block, which counts
+       cuts too.
+   * - 12
+     - pdngen took the width of its follow pins from a 0.04 um piece of
+       internal VEE wiring on the supply pin of requal_bias.
+     - low
+     - The LEF shows VCC and VEE as their rails alone, with the rest of the
+       supply wiring under OBS, and the block flow gives the follow-pin
+       width.
+     - Now: the LEF writer's own tests (tests/lef.test). Later: the block
+       flow.
 
 The figures above come from ``signoff run signoff/requal.toml`` on the
 extracted layout of requal_bias (spec and faults checks). Of the stuck

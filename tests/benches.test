@@ -707,7 +707,7 @@ test benches-8.8 {missing bias stand-in fails} -body {
 
 set latch [file join $benches latch.sp]
 set latch_levels {top_q 0.05 top_qn 0.05 swing_q 0.3 swing_qn 0.3 ed 1.6 eh 1.6 tail 0.7
-    ckl 1.6 ckl_n 1.3 fd1 0.6 fd2 0.6 latch_supply 3m}
+    tail_drain 0.55 ckl 1.6 ckl_n 1.3 fd1 0.6 fd2 0.6 latch_supply 3m}
 
 proc latch_bench {name {changes {}} {cell latch_stub.sp}} {
     global cases latch settled levels latch_levels stub
@@ -741,7 +741,7 @@ foreach {case changes about} {
 foreach {case changes about} {
     9.5 {fd1 1.321} {FD1, a follower sink}
     9.6 {fd2 1.321} {FD2, the other follower sink}
-    9.7 {tail 1.321 ed 2.0 eh 2.0 ckl 2.0 ckl_n 2.0} {T, the tail}
+    9.7 {tail_drain 1.321} {TD, the tail}
 } {
     test benches-$case "vds_max_v is the largest VDS, here $about" -body {
         near [dict get [latch_bench vds_$case $changes] vds_max_v] 1.3218 1.2e-3

@@ -10,6 +10,7 @@ Bqn Q_N VEE v = v(VCC) - {top_qn} - {swing_qn} * min(1, max(0, v(S, VEE)))
 Ved ED VEE pwl(0 0 1u {ed})
 Veh EH VEE pwl(0 0 1u {eh})
 Vtail T VEE pwl(0 0 1u {tail})
+Vtail_drain TD VEE pwl(0 0 1u {tail_drain})
 Vckl CKL VEE pwl(0 0 1u {ckl})
 Vckl_n CKL_N VEE pwl(0 0 1u {ckl_n})
 Vfd1 FD1 VEE pwl(0 0 1u {fd1})
