@@ -51,8 +51,10 @@ MACRO requal_dlat_2
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal1 ;
+        RECT 11.485 10.090 13.435 10.330 ;
         RECT 10.370 9.980 10.750 10.050 ;
-        RECT 10.370 9.740 13.435 9.980 ;
+        RECT 11.485 9.980 11.725 10.090 ;
+        RECT 10.370 9.740 11.725 9.980 ;
         RECT 10.370 9.670 10.750 9.740 ;
       LAYER Metal2 ;
         RECT 10.420 10.050 10.700 10.860 ;
@@ -66,8 +68,10 @@ MACRO requal_dlat_2
     ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal1 ;
+        RECT 36.485 10.090 38.435 10.330 ;
+        RECT 38.195 9.980 38.435 10.090 ;
         RECT 39.170 9.980 39.550 10.050 ;
-        RECT 36.485 9.740 39.550 9.980 ;
+        RECT 38.195 9.740 39.550 9.980 ;
         RECT 39.170 9.670 39.550 9.740 ;
       LAYER Metal2 ;
         RECT 39.220 10.050 39.500 10.860 ;
@@ -160,28 +164,35 @@ MACRO requal_dlat_2
         RECT 30.010 17.215 30.710 18.770 ;
         RECT 37.110 17.215 37.810 18.770 ;
         RECT 38.960 17.215 39.660 18.770 ;
-        RECT 18.700 12.460 22.270 13.900 ;
-        RECT 27.650 12.460 31.220 15.150 ;
+        RECT 18.700 12.810 22.270 13.700 ;
+        RECT 27.650 12.810 31.220 15.150 ;
+        RECT 18.635 12.370 22.335 12.810 ;
+        RECT 27.585 12.370 31.285 12.810 ;
         RECT 5.920 11.790 6.880 12.170 ;
-        RECT 18.635 12.020 22.335 12.460 ;
-        RECT 27.585 12.020 31.285 12.460 ;
+        RECT 12.110 10.565 12.810 12.120 ;
+        RECT 16.710 10.330 17.090 11.190 ;
+        RECT 19.210 10.565 19.910 12.120 ;
+        RECT 21.060 10.565 21.760 12.120 ;
+        RECT 28.160 10.565 28.860 12.120 ;
+        RECT 30.010 10.565 30.710 12.120 ;
+        RECT 32.830 10.330 33.210 11.190 ;
+        RECT 37.110 10.565 37.810 12.120 ;
         RECT 43.040 11.790 44.000 12.170 ;
-        RECT 12.110 10.215 12.810 11.770 ;
-        RECT 16.710 9.980 17.090 10.840 ;
-        RECT 19.210 10.215 19.910 11.770 ;
-        RECT 21.060 10.215 21.760 11.770 ;
-        RECT 28.160 10.215 28.860 11.770 ;
-        RECT 30.010 10.215 30.710 11.770 ;
-        RECT 32.830 9.980 33.210 10.840 ;
-        RECT 37.110 10.215 37.810 11.770 ;
-        RECT 16.710 9.740 22.385 9.980 ;
-        RECT 27.535 9.740 33.210 9.980 ;
+        RECT 16.710 10.090 22.385 10.330 ;
+        RECT 27.535 10.090 33.210 10.330 ;
+        RECT 22.730 7.680 27.190 8.440 ;
+        RECT 17.500 7.440 17.800 7.480 ;
+        RECT 21.560 7.440 21.860 7.480 ;
+        RECT 17.460 7.060 17.840 7.440 ;
+        RECT 21.520 7.060 21.900 7.440 ;
+        RECT 17.500 7.020 17.800 7.060 ;
+        RECT 21.560 7.020 21.860 7.060 ;
         RECT 4.570 5.800 10.150 6.600 ;
         RECT 4.570 1.600 4.870 5.800 ;
         RECT 6.330 1.600 6.630 5.800 ;
         RECT 8.090 1.600 8.390 5.800 ;
         RECT 9.850 1.600 10.150 5.800 ;
-        RECT 11.610 5.800 38.310 7.800 ;
+        RECT 11.610 5.800 38.310 6.430 ;
         RECT 11.610 1.600 11.910 5.800 ;
         RECT 13.370 1.600 13.670 5.800 ;
         RECT 15.130 1.600 15.430 5.800 ;
@@ -203,16 +214,16 @@ MACRO requal_dlat_2
         RECT 41.530 1.600 41.830 5.800 ;
         RECT 43.290 1.600 43.590 5.800 ;
         RECT 45.050 1.600 45.350 5.800 ;
-        RECT 7.600 12.260 8.200 24.000 ;
+        RECT 7.600 12.610 8.200 24.000 ;
         RECT 14.530 23.980 17.490 24.000 ;
         RECT 32.430 23.980 35.390 24.000 ;
-        RECT 41.720 12.260 42.320 24.000 ;
-        RECT 7.600 12.250 11.700 12.260 ;
-        RECT 38.220 12.250 42.320 12.260 ;
-        RECT 7.600 12.010 13.385 12.250 ;
-        RECT 36.535 12.010 42.320 12.250 ;
-        RECT 7.600 11.760 11.700 12.010 ;
-        RECT 38.220 11.760 42.320 12.010 ;
+        RECT 41.720 12.610 42.320 24.000 ;
+        RECT 7.600 12.600 11.700 12.610 ;
+        RECT 38.220 12.600 42.320 12.610 ;
+        RECT 7.600 12.360 13.385 12.600 ;
+        RECT 36.535 12.360 42.320 12.600 ;
+        RECT 7.600 12.110 11.700 12.360 ;
+        RECT 38.220 12.110 42.320 12.360 ;
         RECT 0.470 12.750 0.630 23.000 ;
         RECT 3.550 12.750 3.710 23.000 ;
         RECT 6.630 12.750 6.790 23.000 ;
@@ -259,26 +270,33 @@ MACRO requal_dlat_2
         RECT 18.635 17.215 22.335 18.770 ;
         RECT 27.585 17.215 31.285 18.770 ;
         RECT 36.535 17.215 40.235 18.770 ;
-        RECT 10.600 13.900 12.400 17.215 ;
+        RECT 10.600 13.700 12.400 17.215 ;
         RECT 18.700 15.150 20.200 17.215 ;
         RECT 29.720 15.150 31.220 17.215 ;
         RECT 18.700 14.150 31.220 15.150 ;
-        RECT 37.520 13.900 39.320 17.215 ;
-        RECT 10.600 12.900 39.320 13.900 ;
-        RECT 5.970 11.770 12.000 12.170 ;
-        RECT 37.920 11.770 43.950 12.170 ;
-        RECT 5.970 11.450 13.385 11.770 ;
-        RECT 11.535 10.900 13.385 11.450 ;
-        RECT 11.535 10.400 17.090 10.900 ;
-        RECT 11.535 10.215 13.385 10.400 ;
-        RECT 18.635 10.215 22.335 11.770 ;
-        RECT 27.585 10.215 31.285 11.770 ;
-        RECT 36.535 11.450 43.950 11.770 ;
-        RECT 36.535 10.900 38.385 11.450 ;
-        RECT 32.830 10.400 38.385 10.900 ;
-        RECT 36.535 10.215 38.385 10.400 ;
-        RECT 18.900 6.500 22.070 10.215 ;
-        RECT 27.850 6.500 31.020 10.215 ;
+        RECT 37.520 13.700 39.320 17.215 ;
+        RECT 10.600 12.700 39.320 13.700 ;
+        RECT 5.970 12.120 12.000 12.170 ;
+        RECT 5.970 11.450 13.385 12.120 ;
+        RECT 11.535 11.250 13.385 11.450 ;
+        RECT 11.535 10.750 17.090 11.250 ;
+        RECT 11.535 10.565 13.385 10.750 ;
+        RECT 17.460 7.060 17.840 12.700 ;
+        RECT 37.920 12.120 43.950 12.170 ;
+        RECT 18.635 11.350 22.335 12.120 ;
+        RECT 27.585 11.350 31.285 12.120 ;
+        RECT 18.635 10.650 31.285 11.350 ;
+        RECT 36.535 11.450 43.950 12.120 ;
+        RECT 36.535 11.250 38.385 11.450 ;
+        RECT 32.830 10.750 38.385 11.250 ;
+        RECT 18.635 10.565 22.335 10.650 ;
+        RECT 24.460 8.440 25.460 10.650 ;
+        RECT 27.585 10.565 31.285 10.650 ;
+        RECT 36.535 10.565 38.385 10.750 ;
+        RECT 21.520 7.060 21.900 8.440 ;
+        RECT 22.850 7.840 27.070 8.440 ;
+      LAYER Metal3 ;
+        RECT 21.520 8.060 21.900 14.840 ;
   END
 END requal_dlat_2
 END LIBRARY

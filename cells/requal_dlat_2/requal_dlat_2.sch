@@ -48,7 +48,6 @@ N 200 -100 200 -70 {}
 N 600 -100 600 -70 {}
 N 200 -70 400 -70 {}
 N 400 -70 600 -70 {}
-N 400 -70 400 -40 {}
 N 400 -10 400 20 {}
 N 400 20 400 50 {}
 N 0 50 400 50 {}
@@ -144,6 +143,24 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=RT
+w=4.5u
+l=1u
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/rppd.sym} 400 -150 0 0 {name=REE
+w=0.5u
+l=3.5u
+model=rppd
+body=VEE
+spiceprefix=X
+b=0
+m=1
+}
 C {sg13g2_pr/npn13G2.sym} -200 -140 0 0 {name=QF1
 model=npn13G2
 spiceprefix=X
@@ -237,3 +254,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1340 40 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1440 -20 0 1 {name=l32 sig_type=std_logic lab=VEE}
 C {devices/lab_pin.sym} 1440 100 0 1 {name=l33 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 400 -40 0 1 {name=l34 sig_type=std_logic lab=TD}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l35 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l36 sig_type=std_logic lab=TD}
+C {devices/lab_pin.sym} 400 -180 0 0 {name=l37 sig_type=std_logic lab=EH}
+C {devices/lab_pin.sym} 400 -120 0 0 {name=l38 sig_type=std_logic lab=ED}
