@@ -29,6 +29,7 @@ namespace eval char {
     variable failure ""
     variable results [dict create]
     variable runs 0
+    variable retries 0
 }
 
 proc char::fail {message} {
@@ -320,13 +321,44 @@ proc char::output {worker folder kit setup task channel log} {
 
     if {$failure eq ""} {
         set problem [run_problem $status $message $log]
+        if {$problem ne "" && [retry $task $problem]} {
+            start $worker $folder $kit $setup
+            return
+        }
         if {$problem ne ""} {
-            set failure "[place $task]: ngspice $problem (see [file join $folder $name.log])"
+            set failure "[place $task]: ngspice $problem[attempts $task] (see [file join $folder $name.log])"
         } elseif {[catch {record_task $task [file join $folder $name] $log} message]} {
             set failure $message
         }
     }
     start $worker $folder $kit $setup
+}
+
+# A constraint run that stopped on a time step too small goes to the front
+# of the queue with the next largest step, while steps are left.
+proc char::retry {task problem} {
+    variable queue
+    variable retries
+    if {[dict get $task type] ne "latch_constraint" || ![string match -nocase "*timestep too small*" $problem]} {
+        return 0
+    }
+    set attempt [expr {[dict exists $task attempt] ? [dict get $task attempt] : 0}]
+    if {$attempt + 1 >= [llength $latch::steps]} {
+        return 0
+    }
+    dict set task attempt [expr {$attempt + 1}]
+    set queue [linsert $queue 0 $task]
+    incr retries
+    return 1
+}
+
+proc char::attempts {task} {
+    if {[dict get $task type] ne "latch_constraint"} {
+        return ""
+    }
+    set attempt [expr {[dict exists $task attempt] ? [dict get $task attempt] : 0}]
+    return " at a largest step of [lindex $latch::steps $attempt] ps, attempt [expr {$attempt + 1}]\
+        of [llength $latch::steps]"
 }
 
 # ngspice exits with 0 after most errors in .control, so the log is read too
@@ -646,6 +678,7 @@ proc char::main {arguments} {
     variable typical
     variable sources
     variable runs
+    variable retries
     set options [options $arguments]
     set kit [kit]
     lassign [cells::grid] cells::slews cells::loads cells::constraint_slews
@@ -698,8 +731,8 @@ proc char::main {arguments} {
             puts "wrote $path"
         }
     }
-    puts "characterised [llength $chosen] corners in $runs ngspice runs, [format %.0f $seconds] s,\
-        [dict get $options -jobs] workers"
+    puts "characterised [llength $chosen] corners in $runs ngspice runs ($retries run again at a smaller\
+        step), [format %.0f $seconds] s, [dict get $options -jobs] workers"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -15,9 +15,12 @@ namespace eval latch {
     variable bracket 25.0
     variable halvings 6
     variable after 200.0
-    # largest time step of a trial, ps; 10 ps lost a trial near the knee
-    # at ss with 100 ps slews to a time step too small
-    variable step 5.0
+
+    # Largest time step of a trial, ps, one value an attempt. ngspice now and
+    # then stops a trial at a breakpoint with a time step too small (seen at
+    # 10 ps and at 5 ps, on different runs), and the same run passes at
+    # another step, so a run that stops so is run again at the next.
+    variable steps {5.0 4.0 3.0}
 }
 
 # straight ramp from one level to the other, as a pwl list in s
@@ -114,11 +117,10 @@ proc latch::delay_deck {task kit setup} {
 # way. The search first runs both ends of the bracket, which must work and
 # fail, and prints "knee KIND works_high works_low offset", the smallest
 # offset that worked.
-proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop} {
+proc latch::search {kind d d_n ck ck_n q q_n low high d_ramp ck_ramp stop step} {
     variable meet
     variable bracket
     variable halvings
-    variable step
     lassign [split $kind _] constraint edge
     set from [expr {$edge eq "rise" ? $low : $high}]
     set to [expr {$edge eq "rise" ? $high : $low}]
@@ -182,6 +184,7 @@ proc latch::constraint_deck {task kit setup} {
     variable meet
     variable bracket
     variable after
+    variable steps
     set cell [dict get $task cell]
     set d_slew [dict get $task slew]
     set ck_slew [dict get $task clock_slew]
@@ -190,7 +193,10 @@ proc latch::constraint_deck {task kit setup} {
     set d_ramp [expr {$d_slew / 0.6}]
     set ck_ramp [expr {$ck_slew / 0.6}]
     set stop [expr {$meet + $bracket + max($d_ramp, $ck_ramp) + $after}]
-    set lines [char::deck_head $task $kit $setup "setup and hold, D slew $d_slew ps, CK slew $ck_slew ps"]
+    set attempt [expr {[dict exists $task attempt] ? [dict get $task attempt] : 0}]
+    set step [lindex $steps $attempt]
+    set lines [char::deck_head $task $kit $setup \
+        "setup and hold, D slew $d_slew ps, CK slew $ck_slew ps, largest step $step ps"]
     foreach pin [list $d $d_n $ck $ck_n] level [list $low $high $high $low] {
         lappend lines "v[string tolower $pin] [string tolower $pin] 0 pwl(0 $level 1 $level)"
     }
@@ -199,7 +205,7 @@ proc latch::constraint_deck {task kit setup} {
     }
     lappend lines .control
     foreach kind {setup_rise setup_fall hold_rise hold_fall} {
-        lappend lines {*}[search $kind $d $d_n $ck $ck_n $q $q_n $low $high $d_ramp $ck_ramp $stop]
+        lappend lines {*}[search $kind $d $d_n $ck $ck_n $q $q_n $low $high $d_ramp $ck_ramp $stop $step]
     }
     lappend lines quit .endc .end
     return "[join $lines \n]\n"

@@ -487,7 +487,7 @@ foreach {number line pattern} {
 
 test latch-1.7 {each search expects the stored level its constraint keeps} -body {
     lmap kind {setup_rise setup_fall hold_rise hold_fall} {
-        set lines [latch::search $kind d d_n ck ck_n q q_n 2.2 2.5 8.3 8.3 700]
+        set lines [latch::search $kind d d_n ck ck_n q q_n 2.2 2.5 8.3 8.3 700 5.0]
         regexp {let works = \((-?1) \*} [join $lines \n] -> sign
         set sign
     }
@@ -569,6 +569,36 @@ foreach {number mode pattern} {
         unset env(FAKE_NGSPICE)
     } -match glob -result [list 1 1 0 *]
 }
+
+test run-1.10 {a constraint run that stops on a time step too small at every step fails} -setup {
+    set tree [standin_root fake_stuck]
+    set saved $env(PATH)
+    set env(PATH) "[file join $cases fake]:$env(PATH)"
+    set env(FAKE_NGSPICE) stuck
+} -body {
+    lassign [characterise $tree -jobs 1] status output
+    list $status [string match {*requal_dlat_2, corner tt, D slew 5 ps, CK slew 5 ps: ngspice reported\
+        'doAnalyses: TRAN:  Timestep too small;*' at a largest step of 3.0 ps, attempt 3 of 3 (see *} $output] \
+        [file exists [file join $tree build lib requal_tt.lib]]
+} -cleanup {
+    set env(PATH) $saved
+    unset env(FAKE_NGSPICE)
+} -result {1 1 0}
+
+test run-1.11 {a constraint run that stops once is run again at the next step and goes on} -setup {
+    set tree [standin_root fake_stuck_once]
+    set saved $env(PATH)
+    set env(PATH) "[file join $cases fake]:$env(PATH)"
+    set env(FAKE_NGSPICE) stuck_once
+} -body {
+    lassign [characterise $tree -jobs 1] status output
+    set deck [read_text [file join $tree build char worker1 requal_dlat_2.tt.d0.c0.sp]]
+    list $status [string match {*slew * ps, load * fF*} $output] \
+        [regexp {largest step 4.0 ps} $deck] [regexp -line {^tran .* 0 4p$} $deck]
+} -cleanup {
+    set env(PATH) $saved
+    unset env(FAKE_NGSPICE)
+} -result {1 1 1 1}
 
 # Nodes that a fixture's .nodeset names must exist in the extracted netlists,
 # or a re-extraction that renames them drops the aid without a word.

@@ -24,14 +24,14 @@ module requal_dlat_2 (
     // begin generated specify (char/)
     // Written by char/characterise.tcl from the requal_tt Liberty, slew 25 ps and load 20 fF.
     specify
-        (D => Q) = (0.0080, 0.0076);
-        (D_N => Q_N) = (0.0080, 0.0076);
-        (posedge CK => (Q +: D)) = (0.0085, 0.0128);
-        (negedge CK_N => (Q_N +: D_N)) = (0.0085, 0.0128);
-        $setup(D, negedge CK, 0.0031);
-        $hold(negedge CK, D, 0.0102);
-        $setup(D_N, posedge CK_N, 0.0031);
-        $hold(posedge CK_N, D_N, 0.0102);
+        (D => Q) = (0.0080, 0.0079);
+        (D_N => Q_N) = (0.0080, 0.0079);
+        (posedge CK => (Q +: D)) = (0.0077, 0.0126);
+        (negedge CK_N => (Q_N +: D_N)) = (0.0077, 0.0126);
+        $setup(D, negedge CK, 0.0047);
+        $hold(negedge CK, D, 0.0109);
+        $setup(D_N, posedge CK_N, 0.0047);
+        $hold(posedge CK_N, D_N, 0.0109);
     endspecify
     // end generated specify
 endmodule
