@@ -73,6 +73,34 @@ signal, and the sign-off would ask Liberty for it.
 The Verilog specify delays are the middle grid point (25 ps, 20 fF) of the
 typical Liberty, written between the generated-part markers of each model.
 
+Latches
+-------
+
+A latch has two kinds of run. A delay run holds four transients at one grid
+point of CK or D slew and load. D to Q is taken both ways while CK is high.
+For CK to Q, CK closes at 2 ns, D changes behind the closed latch at 4 ns,
+and CK opens at 6 ns with the table's slew, once for each level of D. The
+quiet phases are long because the hold pair and the data pair change
+temperature when they take over the tail, and the edge that is measured
+should see settled devices, as the sign-off's own runs do.
+
+Setup and hold of D are taken against the closing (falling) edge of CK on a
+grid of 5 ps and 100 ps for the slew of D (index_1) and of CK (index_2).
+A constraint run holds four searches, setup and hold for each edge of D, in
+one ngspice process. Each search runs both ends of a bracket of 25 ps each
+way, which must work and fail, and then halves it six times, so a knee is
+known to 0.78 ps, and Liberty takes the smallest offset that worked. A trial
+works when the latch ends with the right level, 200 ps after the latest
+edge that the bracket allows.
+For a hold, neither output may also move by half its swing or more on the
+way, which is how the sign-off judges an output that should stand.
+
+ngspice now and then stops a trial at a breakpoint with a time step too
+small, and the same deck passes at another largest step. A constraint run
+that stops so is therefore run again at 4 ps and then 3 ps instead of 5 ps,
+and the count of such runs is printed at the end. Any other failure, or a
+third stop, ends the characterisation as for a pair.
+
 Energy of a CML cell
 --------------------
 
@@ -92,5 +120,8 @@ Run size
 --------
 
 Each grid point of a pair cell is one ngspice run holding both edges. For
-requal_buf_2 that is 9 runs a corner, 27 in all. ``make liberty`` took 29 s
-with 8 workers on the development machine (about 7 s of CPU a run).
+requal_buf_2 that is 9 runs a corner, 27 in all, about 7 s of CPU a run.
+requal_dlat_2 adds 9 delay runs and 4 constraint runs a corner, and a
+constraint run takes about a minute. With both cells, ``make liberty`` ran
+67 ngspice runs (one of them again at a smaller step) in 225 s with 8
+workers on the development machine, about 29 minutes of CPU.

@@ -145,16 +145,39 @@ VEE in each CML cell, while the bias cell's own decoupling device would have
 to grow past the size of the whole cell. Every CML cell therefore carries
 that decoupling (requal_buf_2 holds 155 um2).
 
-What is provisional
--------------------
+Template height
+---------------
 
-The height of 25.2 um is a first estimate. A latch needs a tail tier, two
-HBT tiers, an rppd load tier and the rails, about 23.6 um in all. The first
-latch layout, extracted at ss, 125 C and 2.375 V, confirms the height or
-changes it once, and the reason will be recorded here. Until then, every
-layout script is written against tech/template.tcl and will be run again
-after such a change.
+The height stays 25.2 um. The first latch layout, extracted and simulated at
+ss, 125 C and 2.375 V, fits its four tiers (the NMOS row under the bias
+rail, the clock tier, the data and hold pairs, and the loads under VCC)
+between the rails. The present layout raised its clock tier by
+0.35 um to make room for the tail resistor RT, and still fits. At that
+corner the cell swings 290 mV settled (latch_swing) and tracks alternating
+data up to 51.6 GHz with at least 150 mV at Q (latch_rate), so there was no
+reason to trade height for shorter loop wiring. tech/template.tcl is
+unchanged.
+
+The loop nodes carry this much extracted wiring capacitance, summed over
+every capacitor of the net in build/extracted/requal_dlat_2.spice:
+
+=====  ==========  ===============================================
+Net    C (fF)      Role
+=====  ==========  ===============================================
+Q      5.16        output, collector of QD2 and QH2, base of QH1
+Q_N    5.09        output, collector of QD1 and QH1, base of QH2
+ED     8.97        emitters of the data pair, collector of QC1
+EH     6.90        emitters of the hold pair, collector of QC2
+T      4.42        emitters of the clock pair, top of RT
+TD     15.1        tail drain, bottom of RT
+=====  ==========  ===============================================
+
+Q and Q_N stay well inside the 8 fF of the plan. ED is about 1 fF over it,
+because its Metal2 run crosses the cell to reach QD1 and QD2 at the outer
+edges, and we accepted that rather than bring the data pair to the middle,
+where the hold pair's crossing already sits. TD carries the whole drain
+plate of the tail and no longer counts for the loop (see the latch's
+datasheet, Closing edge).
 
 requal_bias is drawn in four tiers (HBTs, resistors, hv NMOS, PMOS) and
-fits the height with about 0.3 um to spare between tiers; it does not yet
-test the height for a latch.
+fits the height with about 0.3 um to spare between tiers.

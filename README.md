@@ -10,6 +10,7 @@ The supply is 2.5 V (2.375 V to 2.625 V) with the substrate as VEE. Every signal
 |---|---|---|
 | requal_bias | tail reference for the VBN rail | built; drawn checks and specification rows pass; in Liberty with its supply and no timing |
 | requal_buf_2 | CML buffer, 2 mA tail | built; drawn checks, specification rows, logic, Liberty and arcs pass, energy items open |
+| requal_dlat_2 | CML D-latch with its own clock followers, 2 mA tail | built; drawn checks, specification rows, logic, Liberty and arcs pass, energy items open; the stretch row latch_clk_q is missed at ss |
 | requal_fill_1, requal_fill_8 | rails and bias rail only | built; drawn checks pass |
 
 The other cells of the plan are listed, with what is missing, in the pending list (see below). Each cell has its schematic, layout script and Verilog model in cells/CELL/, its LEF in lef/ and its datasheet in doc/cells/. The Liberty files of the three corners are in lib/.
