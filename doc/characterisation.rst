@@ -124,4 +124,5 @@ requal_buf_2 that is 9 runs a corner, 27 in all, about 7 s of CPU a run.
 requal_dlat_2 adds 9 delay runs and 4 constraint runs a corner, and a
 constraint run takes about a minute. With both cells, ``make liberty`` ran
 67 ngspice runs (one of them again at a smaller step) in 225 s with 8
-workers on the development machine, about 29 minutes of CPU.
+workers on the development machine, about 29 minutes of CPU, and in 783 s
+with 2 workers in a CI run on two cores.
