@@ -9,7 +9,7 @@ SHELL := /bin/bash
 
 CELLS ?= $(notdir $(wildcard cells/*))
 CONFIG := signoff/requal.toml
-TOOLS := tclsh magic klayout xschem ngspice netgen signoff
+TOOLS := tclsh magic klayout xschem ngspice netgen signoff openroad
 
 KIT = $(PDK_ROOT)/ihp-sg13g2
 MAGIC = magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -24,8 +24,9 @@ DEVICES = build/gds/dev/devices.done
 CORNERS = tt ss ff
 LIBS = $(CORNERS:%=build/lib/requal_%.lib)
 CHARACTERISED = build/lib/characterised.done
+BLOCK = build/block/requal_clkgen
 
-.PHONY: all check netlists devices layouts extract views liberty signoff test update datasheets clean
+.PHONY: all check netlists devices layouts extract views liberty block signoff test update datasheets clean
 
 all: signoff
 
@@ -103,11 +104,30 @@ $(CHARACTERISED): $(EXTRACTED) $(LEFS) $(wildcard char/*.tcl) \
 		-work build/char
 	@touch $@
 
-signoff: $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LEFS) $(CHARACTERISED)
+# routed block, placed and routed by OpenROAD on the committed LEF and
+# merged with the cells' GDS by Magic
+block: $(BLOCK).gds
+
+$(BLOCK).odb $(BLOCK).def &: block/requal_clkgen.v block/flow.tcl tech/requal_site.lef \
+		$(wildcard lef/*.lef) | check
+	@mkdir -p $(@D)
+	@rm -f $(BLOCK).odb $(BLOCK).def
+	@echo "openroad: block/flow.tcl"
+	@openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { \
+	  tail -n 30 build/block/flow.log; echo "make: the block flow failed, see build/block/flow.log"; exit 1; }
+
+$(BLOCK).gds: $(BLOCK).def block/gds.tcl $(LAYOUTS) | check
+	@rm -f $@
+	@echo "magic: block/gds.tcl"
+	@if ! $(MAGIC) block/gds.tcl < /dev/null > build/block/gds.log 2>&1 || [ ! -f $@ ] || grep -q "Error" build/block/gds.log; then \
+	  cat build/block/gds.log; rm -f $@; echo "make: the GDS of the block was not written"; exit 1; fi
+
+signoff: $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LEFS) $(CHARACTERISED) $(BLOCK).gds
 	signoff run $(CONFIG)
 
-# our own tests, then the sign-off; some tests read the built Liberty
-test: $(CHARACTERISED) | check
+# our own tests, then the sign-off; some tests read the built Liberty and
+# the routed block
+test: $(CHARACTERISED) $(BLOCK).gds | check
 	tclsh tests/all.tcl
 	$(MAKE) signoff
 
