@@ -132,15 +132,20 @@ foreach instance [$block getInsts] {
 # power grid
 # The Metal1 follow pins are given the 2.4 um of a shared rail, because
 # pdngen would otherwise take the narrowest supply pin shape of a cell.
+# A Metal2 follow pin of the same width lies over each, stitched by Via1
+# along its length, because a shared VCC rail takes the load currents of
+# two rows and Metal1 alone carries too little (see block/rails.tcl).
 # VCC and VEE straps run in pairs on Metal4, so both ends of a row are within
 # a few um of a strap of either net. An offset is to a stripe's centre line,
 # so the Metal5 stripes lie on the rails at the rails' width.
 define_pdn_grid -name core -voltage_domains CORE -pins Metal5
 add_pdn_stripe -grid core -layer Metal1 -width 2.4 -followpins
+add_pdn_stripe -grid core -layer Metal2 -width 2.4 -followpins
 add_pdn_stripe -grid core -layer Metal4 -width 1.5 -spacing 1.2 -pitch 13.92 -offset 1.53
 add_pdn_stripe -grid core -layer Metal5 -width 2.4 -spacing 22.8 -pitch 50.4 -offset 0 \
     -starts_with GROUND
-add_pdn_connect -grid core -layers {Metal1 Metal4}
+add_pdn_connect -grid core -layers {Metal1 Metal2}
+add_pdn_connect -grid core -layers {Metal2 Metal4}
 add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
 

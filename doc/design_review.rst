@@ -154,8 +154,8 @@ Routed-block review
 
 A trial block of four buffers and two bias cells in two rows, placed and
 routed by OpenROAD, then checked with the kit's DRC, raised five more
-findings. They concern the block more than the cells, so most of what covers
-them comes with requal_clkgen.
+findings. They concern the block more than the cells, and requal_clkgen,
+the library's routed block, now covers them.
 
 .. list-table::
    :header-rows: 1
@@ -174,32 +174,35 @@ them comes with requal_clkgen.
        in the VBN band. The template refuses such a cut, and requal_bias
        was redrawn to keep its cuts out.
      - Now: template-4.1 to template-4.13 and template-5.1 to
-       template-5.5, and the drawn checks of every cell. Later: the DRC of
-       the routed block.
+       template-5.5, the drawn checks of every cell, and the DRC of the
+       routed block requal_clkgen, whose grid drops via stacks on the rails
+       wherever its straps cross them.
    * - 9
      - VBN routed as an ordinary net stops detailed routing, or is wired
        round the fill cells' rails so that layout and database disagree.
      - high
      - VBN is joined by abutment within a row, with one requal_bias a row,
        and is never routed. Each row's VBN is its own net.
-     - Now: every cell, fill included, carries the Metal3 bias rail at the
-       same place (abutment check). Later: the block flow, which must fail
-       on a row without requal_bias, and plan:case:vbn_pin_access.
+     - Now: block/flow.tcl gives each row its own special VBN net after
+       detailed placement and stops on a row without a requal_bias
+       (tests/block.test), and the routed check's DRC and LVS pass on
+       requal_clkgen. Its router found an access point for every pin, so
+       DRT-0073 did not appear.
    * - 10
      - One VBN shared by two rows sees each row's VEE drop as a tail
        current error of about 12%.
      - high
      - Every tail mirrors a diode on its own row's VEE, as in finding 9.
-     - Later: the rail-segment check of the routed block
-       (plan:case:rail_segments) and the divider's rate row on its own
-       bias.
+     - Now: one VBN net a row in requal_clkgen, and block/rails.tcl on
+       its rails. Later: the divider's rate row on its own bias.
    * - 11
      - A strap's via stack carries 4.2 mA through 10 cuts rated 0.4 mA
        each.
      - medium
      - One cut for each 0.4 mA at every level of a strap's stack.
-     - Later: the rail-segment check of the routed block, which counts
-       cuts too.
+     - Now: block/rails.tcl counts the cuts at every level of each
+       strap's stack against the current it feeds. Each stack of
+       requal_clkgen has 15 cuts a level.
    * - 12
      - pdngen took the width of its follow pins from a 0.04 um piece of
        internal VEE wiring on the supply pin of requal_bias.
@@ -207,8 +210,8 @@ them comes with requal_clkgen.
      - The LEF shows VCC and VEE as their rails alone, with the rest of the
        supply wiring under OBS, and the block flow gives the follow-pin
        width.
-     - Now: the LEF writer's own tests (tests/lef.test). Later: the block
-       flow.
+     - Now: the LEF writer's own tests (tests/lef.test), and
+       block/flow.tcl, which gives the follow pins their width.
 
 The figures above come from ``signoff run signoff/requal.toml`` on the
 extracted layout of requal_bias (spec and faults checks). Of the stuck
