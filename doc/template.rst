@@ -38,6 +38,10 @@ the layout scripts.
 |                      | (the 1.2 um of each rail), no Via3 cut in the VBN    |
 |                      | band (the 0.6 um of the bias rail)                   |
 +----------------------+------------------------------------------------------+
+| Metal2 near rails    | no Metal2 in the VCC and VEE bands or within 0.24 um |
+|                      | of them (below 1.44 um or above 23.76 um in the      |
+|                      | cell); Metal2 may cross the VBN band                 |
++----------------------+------------------------------------------------------+
 
 Rail bands
 ----------
@@ -60,6 +64,20 @@ the cut and the band. A cut whose edge lies exactly on a band edge counts
 as inside, so the nearest cut that passes is one grid step (5 nm) away.
 The VCC and VEE bands continue past the cell edge, because a flipped row
 shares the rail with the cell beyond it.
+
+The block's power grid also draws a Metal2 follow pin 2.4 um wide over
+every shared rail, which covers the VCC or VEE band of each cell and is
+stitched to the Metal1 rail by Via1 along its length. A cell therefore
+keeps its Metal2 out of those bands and 0.24 um away from them. That is
+the kit's space to a line wider than 0.39 um (M2.e in the SG13G2 Layout
+Rules), larger than the plain Metal2 space of 0.21 um (M2.b). The template
+refuses such Metal2 in requal::rect and in the scan of requal::finish as it
+refuses the cuts. It counts every Magic type that carries Metal2, the Via1
+and Via2 contacts among them, so a signal pin drawn too near a rail fails
+too, and a Via1 or Via2 cut needs those 0.24 um from a supply band rather
+than one grid step. Metal2 whose edge lies exactly 0.24 um from a band
+passes.
+Metal1 may fill any band, and Metal2 may cross the VBN band.
 
 The LEF of a cell shows VCC and VEE as their rails alone, and the rest of
 the supply wiring under OBS. pdngen takes the width of its follow pins from

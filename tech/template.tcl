@@ -23,6 +23,12 @@ namespace eval requal {
         VCC [expr {$height - $rail_width}] Inf {Via1 Via2 Via3} \
         VBN [expr {$bias_centre - $bias_width / 2.0}] [expr {$bias_centre + $bias_width / 2.0}] {Via3}]
 
+    # The block's power grid covers the VCC and VEE bands with Metal2
+    # follow pins 2.4 um wide, so our Metal2 keeps the kit's space to a wide
+    # line (M2.e, SG13G2 Layout Rules) from both bands.
+    variable metal2_bands {VEE VCC}
+    variable metal2_space 0.24
+
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cell ""
     variable width 0
@@ -54,6 +60,13 @@ proc requal::rect {layer x1 y1 x2 y2} {
     if {$cut ne ""} {
         check_cut $cut [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     }
+    if {[is_metal2 $layer]} {
+        set name Metal2
+        if {$cut ne ""} {
+            set name "Metal2 of $cut"
+        }
+        check_metal2 $name [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    }
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -68,6 +81,12 @@ proc requal::cut_name {layer} {
         }
     }
     return ""
+}
+
+# Metal2 by Magic's own type names, the Via1 and Via2 contacts and the
+# Metal2 resistor included
+proc requal::is_metal2 {layer} {
+    return [expr {[tech layers $layer] in [tech layers allm2]}]
 }
 
 # numbers for messages, without float noise
@@ -99,32 +118,79 @@ proc requal::check_cut {cut x1 y1 x2 y2} {
     }
 }
 
-# Every cut in the layout, devices and direct paint included. Magic's
-# selection skips a cut that only touches the search box, so each box
-# reaches one grid step past its band.
+# Metal2 that meets the minimum space exactly, its edge on the edge of the
+# grown band, passes.
+proc requal::check_metal2 {name x1 y1 x2 y2} {
+    variable bands
+    variable metal2_bands
+    variable metal2_space
+    variable cell
+    variable grid
+    set tolerance [expr {$grid / 10.0}]
+    foreach {band low high cuts} $bands {
+        if {$band ni $metal2_bands} {
+            continue
+        }
+        set grown_low [expr {$low - $metal2_space}]
+        set grown_high [expr {$high + $metal2_space}]
+        if {$y1 < $grown_high - $tolerance && $y2 > $grown_low + $tolerance} {
+            fail "$cell: $name at [show $x1 $y1 $x2 $y2] is closer than [show $metal2_space] um to the $band rail band ([band_text $low $high])"
+        }
+    }
+}
+
+# Every cut in a band and all Metal2 near the VCC and VEE bands, devices
+# and direct paint included. Magic's selection skips paint that only
+# touches the search box, so a cut's box reaches one grid step past its
+# band. Metal2 on the edge of the grown band, at exactly the minimum space,
+# is rightly left out.
 proc requal::check_bands {} {
     variable bands
+    variable metal2_bands
+    variable metal2_space
     variable cell
     variable grid
     select top cell
     expand
     lassign [box values] left bottom right top
+    set left [expr {$left - $grid}]
+    set right [expr {$right + $grid}]
     foreach {band low high cuts} $bands {
         set y1 [expr {max($low, $bottom) - $grid}]
         set y2 [expr {min($high, $top) + $grid}]
-        if {$y2 <= $y1} {
+        foreach cut $cuts {
+            set found [find_paint [string tolower $cut] $left $y1 $right $y2]
+            if {$found ne ""} {
+                fail "$cell: $cut cut within [show {*}$found] is in the $band rail band ([band_text $low $high])"
+            }
+        }
+
+        if {$band ni $metal2_bands} {
             continue
         }
-        foreach cut $cuts {
-            box [um [expr {$left - $grid}]] [um $y1] [um [expr {$right + $grid}]] [um $y2]
-            select area [string tolower $cut]
-            if {[lindex [what -list] 0] ne ""} {
-                fail "$cell: $cut cut within [show {*}[select bbox]] is in the $band rail band ([band_text $low $high])"
-            }
-            select clear
+        set y1 [expr {max($low - $metal2_space, $bottom - $grid)}]
+        set y2 [expr {min($high + $metal2_space, $top + $grid)}]
+        set found [find_paint allm2 $left $y1 $right $y2]
+        if {$found ne ""} {
+            fail "$cell: Metal2 within [show {*}$found] is closer than [show $metal2_space] um to the $band rail band ([band_text $low $high])"
         }
     }
     select top cell
+}
+
+# bounding box of paint in a box
+proc requal::find_paint {types x1 y1 x2 y2} {
+    if {$y2 <= $y1} {
+        return ""
+    }
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    select area $types
+    set found ""
+    if {[lindex [what -list] 0] ne ""} {
+        set found [select bbox]
+    }
+    select clear
+    return $found
 }
 
 proc requal::erase_rect {layer x1 y1 x2 y2} {
