@@ -173,8 +173,9 @@ the library's routed block, now covers them.
      - No Via1, Via2 or Via3 cut in the VCC and VEE bands and no Via3 cut
        in the VBN band. The template refuses such a cut, and requal_bias
        was redrawn to keep its cuts out.
-     - Now: template-4.1 to template-4.13 and template-5.1 to
-       template-5.5, the drawn checks of every cell, and the DRC of the
+     - Now: template-4.1 to template-4.19 and template-5.1 to
+       template-5.10 (the later ones keep Metal2 clear of the bands for
+       the block's Metal2 follow pins), the drawn checks of every cell, and the DRC of the
        routed block requal_clkgen, whose grid drops via stacks on the rails
        wherever its straps cross them.
    * - 9
