@@ -1,15 +1,20 @@
 # Rail-current check of a routed block of REQUAL row cells.
-# Each Metal1 VCC or VEE rail is cut into segments at the via stacks that join it to its
-# straps. Every cell's static branch currents are shared between the two nearest stacks in
-# inverse proportion to distance. Each segment is held to 1 mA per um of rail width and each
-# stack to 0.4 mA a cut at every level.
+# Each VCC or VEE rail, on Metal1 alone or on Metal1 and a Metal2 follow pin stitched to it by
+# Via1, is cut into segments at the via stacks that join its top layer to its straps. Every
+# cell's static branch currents are shared between the two nearest stacks in inverse proportion
+# to distance, and the layers of a rail share a segment's current by their conductance. Each
+# layer of a segment is held to its current per um of width, and each stack and every um of the
+# Via1 stitching to 0.4 mA a cut.
 
 namespace eval rails {
     variable program rails.tcl
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # limits
-    variable milliamps_per_um 1.0
+    # Sheet resistances in mOhm/sq (min, typ, max) and current limits, from the SG13G2 Process
+    # Specification, sections 2.13 Resistances, Line Width Deltas, Temperature Coefficients and
+    # 2.15 Maximum Current Densities
+    variable sheet_resistance {Metal1 {85 110 135} Metal2 {73 88 103}}
+    variable milliamps_per_um {Metal1 1.0 Metal2 2.0}
     variable milliamps_per_cut 0.4
 
     # layer stack, bottom up
@@ -510,7 +515,7 @@ proc rails::wire_rect {wire} {
         [expr {$x1 + $half}] [expr {$y2 + $extension2}]]
 }
 
-# cut level, cuts and footprint
+# cut level, cuts, footprint and cuts at each x
 proc rails::via_shape {vias name} {
     variable metals
     variable cut_layers
@@ -550,9 +555,15 @@ proc rails::via_shape {vias name} {
         set half_y [expr {($rows * $cut_y + ($rows - 1) * $space_y) / 2.0 + $enclose_y}]
         set centre_x [expr {$origin_x + $offset_x}]
         set centre_y [expr {$origin_y + $offset_y}]
+        set pitch [expr {$cut_x + $space_x}]
+        set first [expr {$origin_x - ($columns - 1) * $pitch / 2.0}]
+        set places {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend places [expr {$first + $column * $pitch}] $rows
+        }
         return [list $level [expr {$rows * $columns}] \
             [list [expr {$centre_x - $half_x}] [expr {$centre_y - $half_y}] \
-                [expr {$centre_x + $half_x}] [expr {$centre_y + $half_y}]]]
+                [expr {$centre_x + $half_x}] [expr {$centre_y + $half_y}]] $places]
     }
 
     set rects [dict get $via rects]
@@ -570,11 +581,13 @@ proc rails::via_shape {vias name} {
     set level [lindex $levels 0]
     set cut [lindex $cut_layers $level]
     set cuts 0
+    set places {}
     set boxes [dict create]
     foreach rect $rects {
         lassign $rect layer x1 y1 x2 y2
         if {$layer eq $cut} {
             incr cuts
+            lappend places [expr {($x1 + $x2) / 2.0}] 1
         } elseif {$layer ni [lrange $metals $level $level+1]} {
             fail "$where: $layer does not belong to a $cut via"
         }
@@ -587,7 +600,7 @@ proc rails::via_shape {vias name} {
 
     # footprint on the lower metal, or of the cuts where it has none
     set bottom [lindex $metals $level]
-    return [list $level $cuts [dict get $boxes [expr {[dict exists $boxes $bottom] ? $bottom : $cut}]]]
+    return [list $level $cuts [dict get $boxes [expr {[dict exists $boxes $bottom] ? $bottom : $cut}]] $places]
 }
 
 proc rails::union {a b} {
@@ -598,7 +611,8 @@ proc rails::union {a b} {
 }
 
 # via placements
-# A DO array counts as one placement that holds all its cuts.
+# A DO array counts as one placement that holds all its cuts. The last item
+# of each is the x of every column of cuts with its count.
 proc rails::placements {def} {
     set shapes [dict create]
     set result {}
@@ -610,22 +624,31 @@ proc rails::placements {def} {
             }
             dict set shapes $name $shape
         }
-        lassign [dict get $shapes $name] level cuts box
+        lassign [dict get $shapes $name] level cuts box places
         lassign $box bx1 by1 bx2 by2
         set far_x [expr {$x + ($columns - 1) * $step_x}]
         set far_y [expr {$y + ($rows - 1) * $step_y}]
         lassign [union [list [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx2}] [expr {$y + $by2}]] \
             [list [expr {$far_x + $bx1}] [expr {$far_y + $by1}] [expr {$far_x + $bx2}] [expr {$far_y + $by2}]]] \
             x1 y1 x2 y2
+        set cut_columns {}
+        for {set column 0} {$column < $columns} {incr column} {
+            foreach {place count} $places {
+                lappend cut_columns [expr {double($x + $column * $step_x + $place)}] [expr {$count * $rows}]
+            }
+        }
         lappend result [list $net $level [expr {$cuts * $columns * $rows}] $x1 $y1 $x2 $y2 \
-            [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+            [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $cut_columns]
     }
     return $result
 }
 
-# Metal1 rails
-# Touching pieces of one net, height and width make one rail.
+# rails as {net y width left right metal2_width}
+# Touching Metal1 pieces of one net, height and width make one rail. Metal2
+# of the net at the same height over it must cover all of it, and its width
+# is 0 where there is none.
 proc rails::find_rails {def} {
+    variable tolerance
     set pieces {}
     foreach wire [dict get $def wires] {
         lassign $wire net layer x1 y1 - x2 y2 - width line
@@ -658,24 +681,77 @@ proc rails::find_rails {def} {
             lappend rails [list $net $y $width $left $right]
         }
     }
+
+    # Metal2 follow pins
+    set metal2_widths [dict create]
+    set covers [dict create]
+    foreach wire [dict get $def wires] {
+        lassign $wire net layer x1 y1 - x2 y2 - width line
+        if {$layer ne "Metal2" || $y1 != $y2} {
+            continue
+        }
+        lassign [wire_rect $wire] - left - right -
+        for {set i 0} {$i < [llength $rails]} {incr i} {
+            lassign [lindex $rails $i] rail_net rail_y - rail_left rail_right
+            if {$rail_net ne $net || $rail_y != $y1 || $left >= $rail_right || $right <= $rail_left} {
+                continue
+            }
+            if {[dict exists $metal2_widths $i] && [dict get $metal2_widths $i] != $width} {
+                fail "DEF '[dict get $def path]' line $line: a Metal2 wire of $net at y $y1 is $width wide\
+                    over a rail whose Metal2 is [dict get $metal2_widths $i] wide"
+            }
+            dict set metal2_widths $i $width
+            dict lappend covers $i [list [expr {max($left, $rail_left)}] [expr {min($right, $rail_right)}]]
+        }
+    }
+    for {set i 0} {$i < [llength $rails]} {incr i} {
+        if {![dict exists $covers $i]} {
+            lset rails $i end+1 0
+            continue
+        }
+        lassign [lindex $rails $i] net y - left right
+        set reached $left
+        set bare ""
+        foreach piece [lsort -real -index 0 [dict get $covers $i]] {
+            lassign $piece from to
+            if {$from > $reached + $tolerance} {
+                set bare [list $reached $from]
+                break
+            }
+            set reached [expr {max($reached, $to)}]
+        }
+        if {$bare eq "" && $reached < $right - $tolerance} {
+            set bare [list $reached $right]
+        }
+        if {$bare ne ""} {
+            set units [dict get $def units]
+            lassign $bare from to
+            fail "DEF '[dict get $def path]': Metal2 over the $net rail at y [um $y $units] leaves x [um $from $units]\
+                to [um $to $units] bare, and a rail partly on Metal2 is not read"
+        }
+        lset rails $i end+1 [dict get $metal2_widths $i]
+    }
     return [lsort -real -index 1 [lsort -index 0 $rails]]
 }
 
 # strap contacts of a rail
-# Via1 placements on the rail whose footprints touch make one contact. A via
-# above counts toward it where its centre falls within that footprint.
+# Placements on the rail of the via above its top layer, Via1 on Metal1 and
+# Via2 on Metal2, whose footprints touch make one contact. A via above counts
+# toward it where its centre falls within that footprint. Via1 under Metal2
+# is the rail's stitching and belongs to no contact.
 proc rails::find_contacts {rail placements rects} {
     variable metals
     variable cut_layers
     variable tolerance
-    lassign $rail net y width left right
+    lassign $rail net y width left right metal2_width
     set low [expr {$y - $width / 2.0}]
     set high [expr {$y + $width / 2.0}]
+    set bottom [expr {$metal2_width > 0 ? 1 : 0}]
 
     set landings {}
     foreach placement $placements {
         lassign $placement via_net level cuts x1 y1 x2 y2 centre_x centre_y
-        if {$via_net eq $net && $level == 0 && $centre_y >= $low && $centre_y <= $high
+        if {$via_net eq $net && $level == $bottom && $centre_y >= $low && $centre_y <= $high
                 && $centre_x >= $left && $centre_x <= $right} {
             lappend landings $placement
         }
@@ -698,16 +774,16 @@ proc rails::find_contacts {rail placements rects} {
         set cuts [lrepeat [llength $cut_layers] 0]
         foreach placement $placements {
             lassign $placement via_net level count - - - - centre_x centre_y
-            if {$via_net eq $net && $centre_x >= $x1 - $tolerance && $centre_x <= $x2 + $tolerance
-                    && $centre_y >= $low && $centre_y <= $high} {
+            if {$via_net eq $net && $level >= $bottom && $centre_x >= $x1 - $tolerance
+                    && $centre_x <= $x2 + $tolerance && $centre_y >= $low && $centre_y <= $high} {
                 lset cuts $level [expr {[lindex $cuts $level] + $count}]
             }
         }
 
         # The stack rises to the highest metal that holds a strap of the net
         # over the contact and has a via of the contact below it.
-        set top 0
-        for {set level 0} {$level < [llength $cut_layers]} {incr level} {
+        set top $bottom
+        for {set level $bottom} {$level < [llength $cut_layers]} {incr level} {
             if {[lindex $cuts $level] == 0} {
                 continue
             }
@@ -720,12 +796,12 @@ proc rails::find_contacts {rail placements rects} {
                 }
             }
         }
-        if {$top == 0} {
+        if {$top == $bottom} {
             lappend dead $x
             continue
         }
         set stack {}
-        for {set level 0} {$level < $top} {incr level} {
+        for {set level $bottom} {$level < $top} {incr level} {
             lappend stack [lindex $cut_layers $level] [lindex $cuts $level]
         }
         lappend contacts [dict create x $x cuts $stack top [lindex $metals $top]]
@@ -900,11 +976,158 @@ proc rails::feed {xs k place current} {
     return 0.0
 }
 
-# The result holds each segment as {net y a b left right current width limit}
-# and each contact as {net y x current cuts level fewest limit}, in um and mA,
-# and the misses.
-proc rails::check {def_path lef_directory table_directory} {
+# current over limit
+proc rails::ratio {current limit} {
+    if {$limit > 0} {
+        return [expr {$current / $limit}]
+    }
+    if {$current > 0} {
+        return Inf
+    }
+    return 0.0
+}
+
+# layers of a rail as {layer width share limit}, width in um
+# Each layer takes its largest share, its own sheet resistance at the
+# minimum and the other layer's at the maximum.
+proc rails::rail_layers {width metal2_width units} {
+    variable sheet_resistance
     variable milliamps_per_um
+    set width1 [expr {$width / double($units)}]
+    set limit1 [expr {$width1 * [dict get $milliamps_per_um Metal1]}]
+    if {$metal2_width == 0} {
+        return [list [list Metal1 $width1 1.0 $limit1]]
+    }
+    set width2 [expr {$metal2_width / double($units)}]
+    set limit2 [expr {$width2 * [dict get $milliamps_per_um Metal2]}]
+    lassign [dict get $sheet_resistance Metal1] lowest1 - highest1
+    lassign [dict get $sheet_resistance Metal2] lowest2 - highest2
+    set share1 [expr {$width1 / $lowest1 / ($width1 / $lowest1 + $width2 / $highest2)}]
+    set share2 [expr {$width2 / $lowest2 / ($width2 / $lowest2 + $width1 / $highest1)}]
+    list [list Metal1 $width1 $share1 $limit1] [list Metal2 $width2 $share2 $limit2]
+}
+
+# Via1 stitching of a rail with Metal2
+# Every um of the rail must hold a cut, and cuts enough for the branch
+# current that enters within that um. A window of one um that holds a place
+# is tried at each x where a cut or a place enters or leaves it, and between.
+# The result holds the worst window as {net y a b current cuts limit ratio}
+# and the misses.
+proc rails::stitching {rail placements branches units} {
+    variable milliamps_per_cut
+    variable tolerance
+    lassign $rail net y width left right
+    set low [expr {$y - $width / 2.0}]
+    set high [expr {$y + $width / 2.0}]
+    set rail_y [um $y $units]
+
+    # cuts at each x
+    set counts [dict create]
+    foreach placement $placements {
+        lassign $placement via_net level - - - - - centre_x centre_y columns
+        if {$via_net ne $net || $level != 0 || $centre_y < $low || $centre_y > $high
+                || $centre_x < $left || $centre_x > $right} {
+            continue
+        }
+        foreach {x count} $columns {
+            dict incr counts $x $count
+        }
+    }
+    if {[dict size $counts] == 0} {
+        return [dict create worst {} misses [list "$net rail at y $rail_y has no Via1 stitching between its Metal1 and Metal2"]]
+    }
+    set xs [lsort -real [dict keys $counts]]
+    set sums {0}
+    foreach x $xs {
+        lappend sums [expr {[lindex $sums end] + [dict get $counts $x]}]
+    }
+
+    set misses {}
+    set previous $left
+    foreach x [concat $xs [list $right]] {
+        if {$x - $previous > $units + $tolerance} {
+            lappend misses "Via1 stitching of $net rail at y $rail_y has no cut from x [um $previous $units] to [um $x $units]"
+        }
+        set previous $x
+    }
+
+    # windows
+    set places [lsort -real [concat {*}[lmap branch $branches {lindex $branch 0}]]]
+    set last [expr {max($left, $right - $units)}]
+    set windows {}
+    foreach place $places {
+        set from [expr {max($left, $place - $units)}]
+        set to [expr {min($last, $place)}]
+        set marks [list $from $to]
+        set i [expr {max(0, [lsearch -bisect -real $xs [expr {$from - $tolerance}]])}]
+        for {} {$i < [llength $xs] && [lindex $xs $i] <= $to + $units + $tolerance} {incr i} {
+            lappend marks [lindex $xs $i] [expr {[lindex $xs $i] - $units}]
+        }
+        foreach other $places {
+            lappend marks $other [expr {$other - $units}]
+        }
+        set marks [lsort -real -unique [lmap mark $marks {
+            if {$mark < $from || $mark > $to} continue
+            set mark
+        }]]
+        set between [lmap a [lrange $marks 0 end-1] b [lrange $marks 1 end] {expr {($a + $b) / 2.0}}]
+        foreach w [concat $marks $between] {
+            set end [expr {$w + $units}]
+            set cuts [expr {[lindex $sums [lsearch -bisect -real $xs [expr {$end + $tolerance}]]+1]
+                - [lindex $sums [lsearch -bisect -real $xs [expr {$w - $tolerance}]]+1]}]
+            set current 0.0
+            foreach branch $branches {
+                lassign $branch branch_places load
+                foreach branch_place $branch_places {
+                    if {$branch_place >= $w - $tolerance && $branch_place <= $end + $tolerance} {
+                        set current [expr {$current + $load}]
+                        break
+                    }
+                }
+            }
+            set limit [expr {$cuts * $milliamps_per_cut}]
+            lappend windows [list $net $rail_y $w $end $current $cuts $limit [ratio $current $limit]]
+        }
+    }
+
+    set worst {}
+    foreach window $windows {
+        if {$worst eq "" || [lindex $window 7] > [lindex $worst 7]} {
+            set worst $window
+        }
+    }
+
+    # Overlapping windows over their limits make one miss, that of the worst.
+    set over [lmap window $windows {
+        lassign $window - - - - current - limit
+        if {$current <= $limit + 1e-9} continue
+        set window
+    }]
+    set groups {}
+    foreach window [lsort -real -index 2 $over] {
+        if {[llength $groups] > 0 && [lindex $window 2] <= [lindex $groups end end 3] + $tolerance} {
+            lset groups end end+1 $window
+        } else {
+            lappend groups [list $window]
+        }
+    }
+    foreach group $groups {
+        lassign [lindex [lsort -real -decreasing -index 7 $group] 0] - - a b current cuts limit
+        lappend misses [format "Via1 stitching of %s rail at y %s, x %s to %s, %.3f mA over its limit %.3f mA (%d cuts)" \
+            $net $rail_y [um $a $units] [um $b $units] $current $limit $cuts]
+    }
+    if {$worst ne ""} {
+        lset worst 2 [um [lindex $worst 2] $units]
+        lset worst 3 [um [lindex $worst 3] $units]
+    }
+    return [dict create worst $worst misses $misses]
+}
+
+# The result holds each segment as {net y a b left right current layers ratio},
+# with each layer as {layer width share current limit}, each contact as
+# {net y x current cuts level fewest limit ratio} and the worst window of the
+# Via1 stitching of each rail with Metal2, in um and mA, and the misses.
+proc rails::check {def_path lef_directory table_directory} {
     variable milliamps_per_cut
     variable tolerance
     set def [read_def $def_path]
@@ -922,11 +1145,13 @@ proc rails::check {def_path lef_directory table_directory} {
 
     set segments {}
     set contacts {}
+    set stitching {}
     set misses {}
     for {set i 0} {$i < [llength $rails]} {incr i} {
-        lassign [lindex $rails $i] net y width left right
+        set rail [lindex $rails $i]
+        lassign $rail net y width left right metal2_width
         set rail_y [um $y $units]
-        lassign [find_contacts [lindex $rails $i] $placements $rects] found dead
+        lassign [find_contacts $rail $placements $rects] found dead
         foreach x $dead {
             lappend misses "via stack on $net rail at y $rail_y, x [um $x $units], reaches no strap of $net"
         }
@@ -935,10 +1160,10 @@ proc rails::check {def_path lef_directory table_directory} {
         }
         set xs [lmap contact $found {dict get $contact x}]
         set branches [expr {[dict exists $loads $i] ? [dict get $loads $i] : {}}]
+        set layers [rail_layers $width $metal2_width $units]
 
         # Segments, with the current at each end. An end piece carries all
         # of a branch on it to its one contact.
-        set limit [expr {$width / double($units) * $milliamps_per_um}]
         set bounds [concat [list $left] $xs [list $right]]
         set last [expr {[llength $bounds] - 2}]
         for {set s 0} {$s <= $last} {incr s} {
@@ -971,13 +1196,27 @@ proc rails::check {def_path lef_directory table_directory} {
                 set at_b [expr {$at_b + $worst_b}]
             }
             set current [expr {max($at_a, $at_b)}]
-            set segment [list $net $rail_y [um $a $units] [um $b $units] \
-                [format %.3f $at_a] [format %.3f $at_b] $current [um $width $units] $limit]
-            lappend segments $segment
-            if {$current > $limit + 1e-9} {
-                lappend misses [format "segment of %s rail at y %s, x %s to %s, %.3f mA over its limit %.3f mA" \
-                    $net $rail_y [um $a $units] [um $b $units] $current $limit]
+
+            set judged {}
+            set worst_ratio 0.0
+            foreach layer $layers {
+                lassign $layer name layer_width share limit
+                set carried [expr {$current * $share}]
+                lappend judged [list $name [format %.3f $layer_width] $share $carried $limit]
+                set worst_ratio [expr {max($worst_ratio, [ratio $carried $limit])}]
+                if {$carried <= $limit + 1e-9} {
+                    continue
+                }
+                if {[llength $layers] == 1} {
+                    lappend misses [format "segment of %s rail at y %s, x %s to %s, %.3f mA over its limit %.3f mA" \
+                        $net $rail_y [um $a $units] [um $b $units] $current $limit]
+                } else {
+                    lappend misses [format "segment of %s rail at y %s, x %s to %s, %s %.3f mA (share %.3f of %.3f mA) over its limit %.3f mA" \
+                        $net $rail_y [um $a $units] [um $b $units] $name $carried $share $current $limit]
+                }
             }
+            lappend segments [list $net $rail_y [um $a $units] [um $b $units] \
+                [format %.3f $at_a] [format %.3f $at_b] $current $judged $worst_ratio]
         }
 
         # strap contacts
@@ -1002,7 +1241,7 @@ proc rails::check {def_path lef_directory table_directory} {
             set limit [expr {$fewest * $milliamps_per_cut}]
             set x [um [dict get $contact x] $units]
             lappend contacts [list $net $rail_y $x $current [dict get $contact cuts] \
-                $fewest_level $fewest $limit]
+                $fewest_level $fewest $limit [ratio $current $limit]]
             if {$fewest == 0} {
                 lappend misses "contact on $net rail at y $rail_y, x $x, has no cut at $fewest_level\
                     below its strap on [dict get $contact top]"
@@ -1011,22 +1250,24 @@ proc rails::check {def_path lef_directory table_directory} {
                     $net $rail_y $x $current $limit $fewest $fewest_level]
             }
         }
+
+        if {$metal2_width > 0} {
+            set stitched [stitching $rail $placements $branches $units]
+            if {[dict get $stitched worst] ne ""} {
+                lappend stitching [dict get $stitched worst]
+            }
+            lappend misses {*}[dict get $stitched misses]
+        }
     }
-    return [dict create segments $segments contacts $contacts misses $misses]
+    return [dict create segments $segments contacts $contacts stitching $stitching misses $misses]
 }
 
-# highest current over limit
-proc rails::worst {items current_index limit_index} {
+# item with the highest ratio of current to limit
+proc rails::worst {items ratio_index} {
     set worst ""
     set worst_ratio -1
     foreach item $items {
-        set current [lindex $item $current_index]
-        set limit [lindex $item $limit_index]
-        if {$limit > 0} {
-            set ratio [expr {$current / $limit}]
-        } else {
-            set ratio Inf
-        }
+        set ratio [lindex $item $ratio_index]
         if {$ratio > $worst_ratio} {
             set worst $item
             set worst_ratio $ratio
@@ -1036,12 +1277,29 @@ proc rails::worst {items current_index limit_index} {
 }
 
 proc rails::report {result} {
-    lassign [worst [dict get $result segments] 6 8] net y a b - - current width limit
-    puts [format "worst segment: %s rail at y %s, x %s to %s, %.3f mA, width %s um, limit %.3f mA" \
-        $net $y $a $b $current $width $limit]
-    lassign [worst [dict get $result contacts] 3 7] net y x current - level fewest limit
+    lassign [worst [dict get $result segments] 8] net y a b - - current layers
+    if {[llength $layers] == 1} {
+        lassign [lindex $layers 0] - width - - limit
+        puts [format "worst segment: %s rail at y %s, x %s to %s, %.3f mA, width %s um, limit %.3f mA" \
+            $net $y $a $b $current $width $limit]
+    } else {
+        set line [format "worst segment: %s rail at y %s, x %s to %s, %.3f mA on %s" \
+            $net $y $a $b $current [join [lmap layer $layers {lindex $layer 0}] " and "]]
+        foreach layer $layers {
+            lassign $layer name width share carried limit
+            append line [format ", %s %.3f mA (share %.3f), width %s um, limit %.3f mA" \
+                $name $carried $share $width $limit]
+        }
+        puts $line
+    }
+    lassign [worst [dict get $result contacts] 8] net y x current - level fewest limit
     puts [format "worst contact: %s rail at y %s, x %s, %.3f mA, fewest cuts %d at %s, limit %.3f mA" \
         $net $y $x $current $fewest $level $limit]
+    if {[llength [dict get $result stitching]] > 0} {
+        lassign [worst [dict get $result stitching] 7] net y a b current cuts limit
+        puts [format "worst stitching: %s rail at y %s, x %s to %s, %.3f mA, %d cuts of Via1, limit %.3f mA" \
+            $net $y $a $b $current $cuts $limit]
+    }
     set misses [dict get $result misses]
     if {[llength $misses] == 0} {
         puts "rails: PASS"

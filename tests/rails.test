@@ -119,6 +119,17 @@ proc vcc_segments {result} {
     return $lines
 }
 
+# layers of the VCC segment from A as "LAYER WIDTH SHARE mA LIMIT"
+proc vcc_layers {result a} {
+    foreach segment [dict get $result segments] {
+        lassign $segment net y from - - - - layers
+        if {$net eq "VCC" && $from eq $a} {
+            return [lmap layer $layers {format "%s %s %.3f %.3f %.3f" {*}$layer}]
+        }
+    }
+    error "no VCC segment from x $a"
+}
+
 proc list_match {expected actual} {
     expr {[list {*}$expected] eq [list {*}$actual]}
 }
@@ -450,5 +461,143 @@ test rails-9.2 {the program finds the project's LEF and tables by default} -body
     lassign [run_program [list [real_cells]]] status output
     list [expr {$status in {0 1}}] [string match "worst segment: *" $output]
 } -result {1 1}
+
+# metal2.def has a VCC rail on Metal1 and Metal2, 2.4 um each, stitched by
+# a Via1 array of 5 rows of 124 cuts at a pitch of 0.48 um from x 0.48 to
+# 59.52, with stacks from Via2 to Metal5 at x 15 and 30. Its VEE rail is on
+# Metal1 alone, as in one.def. Metal1 takes at most 103 / (85 + 103) = 0.548
+# of a VCC segment and Metal2 at most 135 / (73 + 135) = 0.649.
+set m1_wide {Metal1 2400 + SHAPE FOLLOWPIN ( 0 25200 )}
+set m2_wide {Metal2 2400 + SHAPE FOLLOWPIN ( 0 25200 )}
+set stitched {      NEW Metal1 0 + SHAPE FOLLOWPIN ( 30000 25200 ) via1_rail ;}
+set rail_array {ROWCOL 5 124}
+
+test rails-10.1 {the two-layer DEF passes with a line for the stitching} -body {
+    run_rails [file join $cases metal2.def]
+} -result {0 {worst segment: VCC rail at y 25.200, x 0.000 to 15.000, 2.000 mA on Metal1 and Metal2, Metal1 1.096 mA (share 0.548), width 2.400 um, limit 2.400 mA, Metal2 1.298 mA (share 0.649), width 2.400 um, limit 4.800 mA
+worst contact: VEE rail at y 0.000, x 45.000, 1.100 mA, fewest cuts 8 at Via1, limit 3.200 mA
+worst stitching: VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA, 10 cuts of Via1, limit 4.000 mA
+rails: PASS}}
+
+test rails-10.2 {stacks on Metal2 count their cuts from Via2 up, and the Via1 array is no contact} -body {
+    lmap contact [dict get [check_def [file join $cases metal2.def]] contacts] {
+        lassign $contact net y x current cuts
+        list $net $x $cuts
+    }
+} -match list -result {
+    {VEE 45.000 {Via1 8 Via2 8 Via3 8 Via4 8 TopVia1 8}}
+    {VCC 15.000 {Via2 15 Via3 15 Via4 15}}
+    {VCC 30.000 {Via2 15 Via3 15 Via4 15}}
+}
+
+# t_big at x 40 and t_b at x 50 put 2.4 + 2.0 = 4.4 mA on the end piece
+# beyond the stack at x 30. With Metal1 2.41 um wide its share is
+# (2.41 / 85) / (2.41 / 85 + 2.4 / 103) = 0.5489, or 2.415 mA, and
+# 2.43 um wide 0.5509, or 2.424 mA.
+proc heavy_end {name changes} {
+    global t_b_at_0 t_a_at_50
+    variant $name metal2.def [concat [list \
+        $t_b_at_0 {- u0 t_big + PLACED ( 40000 0 ) N ;} $t_a_at_50 {- u1 t_b + PLACED ( 50000 0 ) N ;}] $changes]
+}
+
+test rails-10.3 {a two-layer segment just past the Metal1 limit at Metal1's worst share fails} -body {
+    run_rails [heavy_end m1_narrow [list $m1_wide {Metal1 2410 + SHAPE FOLLOWPIN ( 0 25200 )}]]
+} -result {1 {worst segment: VCC rail at y 25.200, x 30.000 to 60.000, 4.400 mA on Metal1 and Metal2, Metal1 2.415 mA (share 0.549), width 2.410 um, limit 2.410 mA, Metal2 2.852 mA (share 0.648), width 2.400 um, limit 4.800 mA
+worst contact: VCC rail at y 25.200, x 30.000, 4.400 mA, fewest cuts 15 at Via2, limit 6.000 mA
+worst stitching: VCC rail at y 25.200, x 44.000 to 45.000, 2.400 mA, 10 cuts of Via1, limit 4.000 mA
+rails: FAIL
+  segment of VCC rail at y 25.200, x 30.000 to 60.000, Metal1 2.415 mA (share 0.549 of 4.400 mA) over its limit 2.410 mA}}
+
+test rails-10.4 {a two-layer segment just inside the Metal1 limit at Metal1's worst share passes} -body {
+    run_line [heavy_end m1_wide [list $m1_wide {Metal1 2430 + SHAPE FOLLOWPIN ( 0 25200 )}]] worst\ segment
+} -result {0 {worst segment: VCC rail at y 25.200, x 30.000 to 60.000, 4.400 mA on Metal1 and Metal2, Metal1 2.424 mA (share 0.551), width 2.430 um, limit 2.430 mA, Metal2 2.843 mA (share 0.646), width 2.400 um, limit 4.800 mA}}
+
+# Metal2 is never the first layer over its limit with these figures. It
+# carries I * s2 <= 2 w2 up to I = 2 w2 + (2 * 73 / 135) w1 and Metal1 up to
+# I = w1 + (85 / 103) w2, which is always less. Metal1 fails in both cases
+# and only the Metal2 line differs. Narrowed to 0.9 um, Metal2 takes
+# (0.9 / 73) / (0.9 / 73 + 2.4 / 135) = 0.4095 of 4.4 mA, 1.802 mA over
+# 1.8 mA, and at 0.91 um 0.4122, 1.814 mA within 1.82 mA. The Via1 array is
+# left as drawn, since the check reads only its cuts.
+test rails-10.5 {a two-layer segment just past the Metal2 limit at Metal2's worst share fails on Metal2} -body {
+    lrange [split [lindex [run_rails [heavy_end m2_narrow [list $m2_wide {Metal2 900 + SHAPE FOLLOWPIN ( 0 25200 )}]]] 1] \n] 3 end
+} -result {{rails: FAIL} {  segment of VCC rail at y 25.200, x 30.000 to 60.000, Metal1 3.360 mA (share 0.764 of 4.400 mA) over its limit 2.400 mA} {  segment of VCC rail at y 25.200, x 30.000 to 60.000, Metal2 1.802 mA (share 0.410 of 4.400 mA) over its limit 1.800 mA}}
+
+test rails-10.6 {a two-layer segment just inside the Metal2 limit at Metal2's worst share passes on Metal2} -body {
+    lrange [split [lindex [run_rails [heavy_end m2_wide [list $m2_wide {Metal2 910 + SHAPE FOLLOWPIN ( 0 25200 )}]]] 1] \n] 3 end
+} -result {{rails: FAIL} {  segment of VCC rail at y 25.200, x 30.000 to 60.000, Metal1 3.351 mA (share 0.762 of 4.400 mA) over its limit 2.400 mA}}
+
+# Hand calculation. t_b at x 16 and t_a at x 26 give the segment from 15
+# to 30 5/3 = 1.667 mA at its end at 30, as in rails-7.1. With Metal2 3 um
+# wide over the 2.4 um Metal1,
+#   Metal1 share (2.4 / 85) / (2.4 / 85 + 3.0 / 103) = 0.02824 / 0.05736 = 0.4922, 0.820 mA of 2.4 mA
+#   Metal2 share (3.0 / 73) / (3.0 / 73 + 2.4 / 135) = 0.04110 / 0.05887 = 0.6980, 1.163 mA of 6.0 mA
+# Sheet resistances swapped would give Metal1 0.302 and typical ones 0.390,
+# and widths swapped 0.602.
+test rails-10.7 {one two-layer segment against a hand calculation} -body {
+    set def [variant hand_two metal2.def [list \
+        $t_b_at_0 {- u0 t_b + PLACED ( 16000 0 ) N ;} $t_a_at_50 {- u1 t_a + PLACED ( 26000 0 ) N ;} \
+        $m2_wide {Metal2 3000 + SHAPE FOLLOWPIN ( 0 25200 )}]]
+    set result [check_def $def]
+    list [lindex [vcc_segments $result] 1] [vcc_layers $result 15.000]
+} -match list -result {
+    {15.000 30.000 1.333 1.667 1.667}
+    {{Metal1 2.400 0.492 0.820 2.400} {Metal2 3.000 0.698 1.163 6.000}}
+}
+
+test rails-10.8 {a Metal1 rail beside a two-layer one keeps its figures} -body {
+    lmap segment [dict get [check_def [file join $cases metal2.def]] segments] {
+        lassign $segment net y a b - - current layers
+        if {$net ne "VEE"} continue
+        list $a $b [format %.3f $current] $layers
+    }
+} -match list -result {
+    {0.000 45.000 0.500 {{Metal1 2.400 1.0 0.5 2.4}}}
+    {45.000 60.000 0.600 {{Metal1 2.400 1.0 0.6 2.4}}}
+}
+
+test rails-10.9 {Metal2 over part of a rail cannot be judged and fails} -body {
+    run_rails [variant m2_part metal2.def [list "$m2_wide ( 60000 25200 )" {Metal2 2400 + SHAPE FOLLOWPIN ( 0 25200 ) ( 40000 25200 )}]]
+} -match glob -result {2 {rails.tcl: DEF '*m2_part.def': Metal2 over the VCC rail at y 25.200 leaves x 40.000 to 60.000 bare, and a rail partly on Metal2 is not read}}
+
+test rails-11.1 {a Metal2 follow pin with no Via1 stitching fails} -body {
+    run_rails [variant unstitched metal2.def [list "via2_15\n$stitched" "via2_15 ;"]]
+} -result {1 {worst segment: VCC rail at y 25.200, x 0.000 to 15.000, 2.000 mA on Metal1 and Metal2, Metal1 1.096 mA (share 0.548), width 2.400 um, limit 2.400 mA, Metal2 1.298 mA (share 0.649), width 2.400 um, limit 4.800 mA
+worst contact: VEE rail at y 0.000, x 45.000, 1.100 mA, fewest cuts 8 at Via1, limit 3.200 mA
+rails: FAIL
+  VCC rail at y 25.200 has no Via1 stitching between its Metal1 and Metal2}}
+
+# 100 columns from x 6.24 to 53.76 leave both ends bare, and t_b's 2.0 mA
+# at x 5 enters where there is no cut.
+test rails-11.2 {stitching with gaps fails} -body {
+    lrange [split [lindex [run_rails [variant gaps metal2.def [list $rail_array {ROWCOL 5 100}]]] 1] \n] 3 end
+} -result {{rails: FAIL} {  Via1 stitching of VCC rail at y 25.200 has no cut from x 0.000 to 6.240} {  Via1 stitching of VCC rail at y 25.200 has no cut from x 53.760 to 60.000} {  Via1 stitching of VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA over its limit 0.000 mA (0 cuts)}}
+
+# t_b's 2.0 mA at x 5 needs 5 cuts in every um around it. A um holds two
+# or three columns, so two rows of cuts give as few as 4 and three rows 6.
+test rails-11.3 {stitching one cut short under a branch fails} -body {
+    run_line [variant two_rows metal2.def [list $rail_array {ROWCOL 2 124}]] {  Via1}
+} -result {1 {  Via1 stitching of VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA over its limit 1.600 mA (4 cuts)}}
+
+test rails-11.4 {stitching with enough cuts under a branch passes} -body {
+    run_line [variant three_rows metal2.def [list $rail_array {ROWCOL 3 124}]] worst\ stitching
+} -result {0 {worst stitching: VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA, 6 cuts of Via1, limit 2.400 mA}}
+
+# clkgen.def is the routed requal_clkgen with the grid of Metal2 follow pins
+# over its Metal1 rails, less its fillers, which draw no current. Checked by
+# hand, the worst segment is the VCC rail at y 50.4 from the stack at
+# 193.83 to that at 207.75, where clock_stage1 (N) and clock_input (FS),
+# both at x 178.08, each draw 2.6 mA at x 178.08 + 18.875 = 196.955, of
+# which 2.6 * (207.75 - 196.955) / 13.92 = 2.016 mA each reaches x 207.75.
+# Both draw it at x 188.005 too, 5.2 mA in one um of a rail whose Via1 array
+# has two columns of 5 cuts in some um, 4.0 mA.
+test rails-12.1 {the real block with Metal2 follow pins passes on its segments and stacks and fails on the stitching under two stacked buffers} -body {
+    run_program [list [file join $cases clkgen.def]]
+} -result {1 {worst segment: VCC rail at y 50.400, x 193.830 to 207.750, 4.033 mA on Metal1 and Metal2, Metal1 2.209 mA (share 0.548), width 2.400 um, limit 2.400 mA, Metal2 2.617 mA (share 0.649), width 2.400 um, limit 4.800 mA
+worst contact: VCC rail at y 50.400, x 138.150, 4.182 mA, fewest cuts 15 at Via2, limit 6.000 mA
+worst stitching: VCC rail at y 50.400, x 187.005 to 188.005, 5.200 mA, 10 cuts of Via1, limit 4.000 mA
+rails: FAIL
+  Via1 stitching of VCC rail at y 50.400, x 187.005 to 188.005, 5.200 mA over its limit 4.000 mA (10 cuts)
+  Via1 stitching of VCC rail at y 50.400, x 195.955 to 196.955, 5.200 mA over its limit 4.000 mA (10 cuts)}}
 
 cleanupTests
