@@ -3,8 +3,8 @@
 # Via1, is cut into segments at the via stacks that join its top layer to its straps. Every
 # cell's static branch currents are shared between the two nearest stacks in inverse proportion
 # to distance, and the layers of a rail share a segment's current by their conductance. Each
-# layer of a segment is held to its current per um of width, and each stack and every um of the
-# Via1 stitching to 0.4 mA a cut.
+# layer of a segment is held to its current per um of width, each stack to 0.4 mA a cut, and
+# every um of the Via1 stitching to 0.4 mA a cut for Metal2's share of what enters there.
 
 namespace eval rails {
     variable program rails.tcl
@@ -1008,12 +1008,13 @@ proc rails::rail_layers {width metal2_width units} {
 }
 
 # Via1 stitching of a rail with Metal2
-# Every um of the rail must hold a cut, and cuts enough for the branch
-# current that enters within that um. A window of one um that holds a place
-# is tried at each x where a cut or a place enters or leaves it, and between.
-# The result holds the worst window as {net y a b current cuts limit ratio}
-# and the misses.
-proc rails::stitching {rail placements branches units} {
+# Every um of the rail must hold a cut, and cuts enough for the part of the
+# branch current entering within that um that goes on in Metal2, at
+# Metal2's largest share. The Metal1 share stays in Metal1. A window of one
+# um that holds a place is tried at each x where a cut or a place enters or
+# leaves it, and between. The result holds the worst window as
+# {net y a b current cuts limit ratio} and the misses.
+proc rails::stitching {rail placements branches units share} {
     variable milliamps_per_cut
     variable tolerance
     lassign $rail net y width left right
@@ -1080,7 +1081,7 @@ proc rails::stitching {rail placements branches units} {
                 lassign $branch branch_places load
                 foreach branch_place $branch_places {
                     if {$branch_place >= $w - $tolerance && $branch_place <= $end + $tolerance} {
-                        set current [expr {$current + $load}]
+                        set current [expr {$current + $load * $share}]
                         break
                     }
                 }
@@ -1252,7 +1253,8 @@ proc rails::check {def_path lef_directory table_directory} {
         }
 
         if {$metal2_width > 0} {
-            set stitched [stitching $rail $placements $branches $units]
+            set share [lindex [rail_layers $width $metal2_width $units] end 2]
+            set stitched [stitching $rail $placements $branches $units $share]
             if {[dict get $stitched worst] ne ""} {
                 lappend stitching [dict get $stitched worst]
             }

@@ -476,7 +476,7 @@ test rails-10.1 {the two-layer DEF passes with a line for the stitching} -body {
     run_rails [file join $cases metal2.def]
 } -result {0 {worst segment: VCC rail at y 25.200, x 0.000 to 15.000, 2.000 mA on Metal1 and Metal2, Metal1 1.096 mA (share 0.548), width 2.400 um, limit 2.400 mA, Metal2 1.298 mA (share 0.649), width 2.400 um, limit 4.800 mA
 worst contact: VEE rail at y 0.000, x 45.000, 1.100 mA, fewest cuts 8 at Via1, limit 3.200 mA
-worst stitching: VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA, 10 cuts of Via1, limit 4.000 mA
+worst stitching: VCC rail at y 25.200, x 4.000 to 5.000, 1.298 mA, 10 cuts of Via1, limit 4.000 mA
 rails: PASS}}
 
 test rails-10.2 {stacks on Metal2 count their cuts from Via2 up, and the Via1 array is no contact} -body {
@@ -504,7 +504,7 @@ test rails-10.3 {a two-layer segment just past the Metal1 limit at Metal1's wors
     run_rails [heavy_end m1_narrow [list $m1_wide {Metal1 2410 + SHAPE FOLLOWPIN ( 0 25200 )}]]
 } -result {1 {worst segment: VCC rail at y 25.200, x 30.000 to 60.000, 4.400 mA on Metal1 and Metal2, Metal1 2.415 mA (share 0.549), width 2.410 um, limit 2.410 mA, Metal2 2.852 mA (share 0.648), width 2.400 um, limit 4.800 mA
 worst contact: VCC rail at y 25.200, x 30.000, 4.400 mA, fewest cuts 15 at Via2, limit 6.000 mA
-worst stitching: VCC rail at y 25.200, x 44.000 to 45.000, 2.400 mA, 10 cuts of Via1, limit 4.000 mA
+worst stitching: VCC rail at y 25.200, x 44.000 to 45.000, 1.555 mA, 10 cuts of Via1, limit 4.000 mA
 rails: FAIL
   segment of VCC rail at y 25.200, x 30.000 to 60.000, Metal1 2.415 mA (share 0.549 of 4.400 mA) over its limit 2.410 mA}}
 
@@ -571,17 +571,21 @@ rails: FAIL
 # at x 5 enters where there is no cut.
 test rails-11.2 {stitching with gaps fails} -body {
     lrange [split [lindex [run_rails [variant gaps metal2.def [list $rail_array {ROWCOL 5 100}]]] 1] \n] 3 end
-} -result {{rails: FAIL} {  Via1 stitching of VCC rail at y 25.200 has no cut from x 0.000 to 6.240} {  Via1 stitching of VCC rail at y 25.200 has no cut from x 53.760 to 60.000} {  Via1 stitching of VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA over its limit 0.000 mA (0 cuts)}}
+} -result {{rails: FAIL} {  Via1 stitching of VCC rail at y 25.200 has no cut from x 0.000 to 6.240} {  Via1 stitching of VCC rail at y 25.200 has no cut from x 53.760 to 60.000} {  Via1 stitching of VCC rail at y 25.200, x 4.000 to 5.000, 1.298 mA over its limit 0.000 mA (0 cuts)}}
 
-# t_b's 2.0 mA at x 5 needs 5 cuts in every um around it. A um holds two
-# or three columns, so two rows of cuts give as few as 4 and three rows 6.
-test rails-11.3 {stitching one cut short under a branch fails} -body {
-    run_line [variant two_rows metal2.def [list $rail_array {ROWCOL 2 124}]] {  Via1}
-} -result {1 {  Via1 stitching of VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA over its limit 1.600 mA (4 cuts)}}
+# Only Metal2's share of a branch crosses the stitching, at most
+# (2.4 / 73) / (2.4 / 73 + 2.4 / 135) = 0.6490 on these rails. Two rows of
+# cuts leave as few as 4 in a um, 1.6 mA, which a load of 1.6 / 0.6490 =
+# 2.465 mA reaches: 2.47 mA puts 1.603 mA on them and 2.46 mA 1.597 mA.
+test rails-11.3 {stitching just short of a branch's Metal2 share fails} -body {
+    run_line [variant two_rows_over metal2.def [list $rail_array {ROWCOL 2 124} \
+        $t_b_at_0 {- u0 t_s247 + PLACED ( 0 0 ) N ;}]] {  Via1}
+} -result {1 {  Via1 stitching of VCC rail at y 25.200, x 4.000 to 5.000, 1.603 mA over its limit 1.600 mA (4 cuts)}}
 
-test rails-11.4 {stitching with enough cuts under a branch passes} -body {
-    run_line [variant three_rows metal2.def [list $rail_array {ROWCOL 3 124}]] worst\ stitching
-} -result {0 {worst stitching: VCC rail at y 25.200, x 4.000 to 5.000, 2.000 mA, 6 cuts of Via1, limit 2.400 mA}}
+test rails-11.4 {stitching just enough for a branch's Metal2 share passes} -body {
+    run_line [variant two_rows_under metal2.def [list $rail_array {ROWCOL 2 124} \
+        $t_b_at_0 {- u0 t_s246 + PLACED ( 0 0 ) N ;}]] worst\ stitching
+} -result {0 {worst stitching: VCC rail at y 25.200, x 4.000 to 5.000, 1.597 mA, 4 cuts of Via1, limit 1.600 mA}}
 
 # clkgen.def is the routed requal_clkgen with the grid of Metal2 follow pins
 # over its Metal1 rails, less its fillers, which draw no current. Checked by
@@ -589,15 +593,14 @@ test rails-11.4 {stitching with enough cuts under a branch passes} -body {
 # 193.83 to that at 207.75, where clock_stage1 (N) and clock_input (FS),
 # both at x 178.08, each draw 2.6 mA at x 178.08 + 18.875 = 196.955, of
 # which 2.6 * (207.75 - 196.955) / 13.92 = 2.016 mA each reaches x 207.75.
-# Both draw it at x 188.005 too, 5.2 mA in one um of a rail whose Via1 array
-# has two columns of 5 cuts in some um, 4.0 mA.
-test rails-12.1 {the real block with Metal2 follow pins passes on its segments and stacks and fails on the stitching under two stacked buffers} -body {
+# Both draw it at x 188.005 too, 5.2 mA in one um, of which Metal2's share
+# of 0.649 crosses the Via1 array, 3.375 mA on two columns of 5 cuts,
+# 4.0 mA.
+test rails-12.1 {the real block with Metal2 follow pins passes, its worst stitching under two stacked buffers} -body {
     run_program [list [file join $cases clkgen.def]]
-} -result {1 {worst segment: VCC rail at y 50.400, x 193.830 to 207.750, 4.033 mA on Metal1 and Metal2, Metal1 2.209 mA (share 0.548), width 2.400 um, limit 2.400 mA, Metal2 2.617 mA (share 0.649), width 2.400 um, limit 4.800 mA
+} -result {0 {worst segment: VCC rail at y 50.400, x 193.830 to 207.750, 4.033 mA on Metal1 and Metal2, Metal1 2.209 mA (share 0.548), width 2.400 um, limit 2.400 mA, Metal2 2.617 mA (share 0.649), width 2.400 um, limit 4.800 mA
 worst contact: VCC rail at y 50.400, x 138.150, 4.182 mA, fewest cuts 15 at Via2, limit 6.000 mA
-worst stitching: VCC rail at y 50.400, x 187.005 to 188.005, 5.200 mA, 10 cuts of Via1, limit 4.000 mA
-rails: FAIL
-  Via1 stitching of VCC rail at y 50.400, x 187.005 to 188.005, 5.200 mA over its limit 4.000 mA (10 cuts)
-  Via1 stitching of VCC rail at y 50.400, x 195.955 to 196.955, 5.200 mA over its limit 4.000 mA (10 cuts)}}
+worst stitching: VCC rail at y 50.400, x 187.005 to 188.005, 3.375 mA, 10 cuts of Via1, limit 4.000 mA
+rails: PASS}}
 
 cleanupTests
