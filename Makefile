@@ -26,7 +26,7 @@ LIBS = $(CORNERS:%=build/lib/requal_%.lib)
 CHARACTERISED = build/lib/characterised.done
 BLOCK = build/block/requal_clkgen
 
-.PHONY: all check netlists devices layouts extract views liberty block signoff test update datasheets clean
+.PHONY: all check netlists devices layouts extract views liberty block rails signoff test update datasheets clean
 
 all: signoff
 
@@ -122,13 +122,18 @@ $(BLOCK).gds: $(BLOCK).def block/gds.tcl $(LAYOUTS) | check
 	@if ! $(MAGIC) block/gds.tcl < /dev/null > build/block/gds.log 2>&1 || [ ! -f $@ ] || grep -q "Error" build/block/gds.log; then \
 	  cat build/block/gds.log; rm -f $@; echo "make: the GDS of the block was not written"; exit 1; fi
 
+# rail currents of the routed block
+rails: $(BLOCK).def | check
+	tclsh block/rails.tcl $(BLOCK).def
+
 signoff: $(NETLISTS) $(LAYOUTS) $(EXTRACTED) $(LEFS) $(CHARACTERISED) $(BLOCK).gds
 	signoff run $(CONFIG)
 
-# our own tests, then the sign-off; some tests read the built Liberty and
-# the routed block
+# our own tests and the rail check, then the sign-off; some tests read the
+# built Liberty and the routed block
 test: $(CHARACTERISED) $(BLOCK).gds | check
 	tclsh tests/all.tcl
+	$(MAKE) rails
 	$(MAKE) signoff
 
 # committed copies of the built views
