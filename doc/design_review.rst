@@ -119,8 +119,11 @@ Second review
      - medium
      - Rails sized for the worst static branch at its place, and a check of
        each rail segment in the routed block.
-     - Later: listed as plan:case:rail_segments. The bias cell draws at most
-       0.21 mA.
+     - Now: block/rails.tcl on requal_clkgen (``make rails``), with each
+       cell's branch currents at their places from cells/CELL/CELL.rails.
+       Metal1 alone failed (4.03 mA on a 2.4 um shared VCC rail, where a
+       buffer faces another across it), so the block's grid draws Metal2
+       follow pins over the rails. See Routed block.
    * - 4
      - No row checks VCE in the bias cell, whose natural circuits put more
        than 1.4 V across an HBT.
