@@ -22,9 +22,7 @@ X1 a a_n y y_n vbn vcc_dut 0 requal_buf_2
 Xload y y_n z z_n vbn vcc 0 requal_buf_2
 
 .control
-* The largest step is set to 20 ns. The default, a fiftieth of the run, took
-* ngspice five times as long over the quiet supply ramp.
-tran 200p 1.511u 0 20n
+tran 200p 1.511u
 
 * settled levels at the end of the last high half of A (1.508 us to
 * 1.509 us) and of the last low half (1.509 us to 1.510 us)

@@ -31,7 +31,7 @@ X1 d d_n ck ck_n q q_n vbn vcc_dut 0 requal_dlat_2
 Xload q q_n z z_n vbn vcc 0 requal_buf_2
 
 .control
-tran 10p 1.5145u 0 20n
+tran 10p 1.5145u 0 1n
 
 * settled levels while transparent: the ends of the last high and low halves
 meas tran q_high find v(q) at=1.50695u

@@ -702,7 +702,7 @@ test benches-8.8 {missing bias stand-in fails} -body {
 # (driver and load) and latch_stub.sp. With VCC at 2.5 V the stand-in's VCEs are
 # Q or Q_N high less ED or EH, ED or EH less T, and VCC less CKL or CKL_N; each
 # case puts one of them just past the latch_vce max of 1.4 V. The bench's steps
-# grow to 20 ns between events, and its figures land within 1.5 mV of the
+# grow to 1 ns between events, and its figures land within 1.5 mV of the
 # stand-in's.
 
 set latch [file join $benches latch.sp]
