@@ -85,6 +85,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice | check
 PINS_requal_bias = VBN=output
 PINS_requal_buf_2 = A=input A_N=input Y=output Y_N=output
 PINS_requal_dlat_2 = D=input D_N=input CK=input CK_N=input Q=output Q_N=output
+PINS_requal_div2_2 = CK=input CK_N=input I=output I_N=output Q=output Q_N=output
 PINS_requal_fill_1 = SPACER
 PINS_requal_fill_8 = SPACER
 
