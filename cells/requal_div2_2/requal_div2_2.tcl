@@ -14,19 +14,20 @@ devices {
     rppd_w3_l1p5 rppd_w3_l3p2 rppd_w1_l5 rppd_w1p5_l3p2 rppd_w4p5_l1 rppd_w0p5_l3p5
 }
 
-set sites 200
+set sites 212
 set width [begin requal_div2_2 $sites]
 rails
 ties
 
 # placement grid
-set edge 0.45
+set edge 3.33
 set middle [expr {$width / 2.0}]
 set c [expr {$edge + 17.7}]
 set p1 [expr {$c - 14.35}]
 set p2 [expr {$c - 5.4}]
 set p3 [expr {$c + 3.55}]
 set p4 [expr {$c + 12.5}]
+set c2 [expr {$c + 8.95}]
 
 set clock_y 11.35
 set pair_y 18.0
@@ -83,9 +84,9 @@ proc nmos_row {name device x fingers} {
     rect metal1 $first 5.8 $last 6.6
 }
 
-set tail_x [expr {$c - 14.23}]
-set sink_x [expr {$middle - 15.0}]
 set limit_tail_x [expr {$middle - 6.75}]
+set tail_x [expr {$limit_tail_x - 0.62 - 28.46}]
+set sink_x [expr {$tail_x - 0.62 - 7.34}]
 nmos_row T1 lvn_w128_l0p5_ng32 $tail_x 32
 nmos_row T2 lvn_w128_l0p5_ng32 [expr {$width - $tail_x - 28.46}] 32
 nmos_row F2 lvn_w32_l0p5_ng8 $sink_x 8
@@ -93,7 +94,7 @@ nmos_row F1 lvn_w32_l0p5_ng8 [expr {$width - $sink_x - 7.34}] 8
 nmos_row TL lvn_w60_l0p5_ng15 $limit_tail_x 15
 
 # gates to VBN: one poly bar under the whole row, contacts at both ends
-set gate_x [expr {$tail_x - 0.42}]
+set gate_x [expr {$sink_x - 0.42}]
 rect poly [expr {$gate_x - 0.28}] 1.0 [expr {$width - $gate_x + 0.28}] 1.5
 both poly [expr {$gate_x - 0.28}] 1.0 [expr {$gate_x + 0.32}] 2.28
 both_via1 $gate_x 2.45
@@ -105,21 +106,22 @@ foreach x [list $gate_x [mirror $gate_x]] {
 }
 
 # tail resistors and keep-alive resistors, mirrored
-place_both rppd_w4p5_l1 RT1 RT2 [expr {$c - 2.25}] 6.55 4.5
-set ree_x [expr {$c + 3.53}]
-place rppd_w0p5_l3p5 REE1 $ree_x 7.5 90
-place rppd_w0p5_l3p5 REE2 [expr {$width - $ree_x - 3.5}] 7.5 90
+place_both rppd_w4p5_l1 RT1 RT2 [expr {$c2 - 2.25}] 6.55 4.5
+set ree_x [expr {$c2 + 3.53}]
+place rppd_w0p5_l3p5 REE1 $ree_x 7.3 90
+place rppd_w0p5_l3p5 REE2 [expr {$width - $ree_x - 3.5}] 7.3 90
 
-# clock pairs
-place_both npn13G2_2x1 QC2A QC2B $p2 $clock_y 1.85
-place_both npn13G2_2x1 QC1A QC1B $p3 $clock_y 1.85
+# Clock pairs, under the inner hold and data transistors, so that the
+# clock bus between the two latches stays short
+place_both npn13G2_2x1 QC2A QC2B $p3 $clock_y 1.85
+place_both npn13G2_2x1 QC1A QC1B $p4 $clock_y 1.85
 
 # T: clock pair emitters down to the tail resistor on a 2 um Metal1 strap
-both metal2 [expr {$c - 2.7}] 10.6 [expr {$c + 2.7}] 11.9
-both metal1 [expr {$c - 1.0}] 7.55 [expr {$c + 1.0}] 11.9
-both metal1 [expr {$c - 2.23}] 7.55 [expr {$c + 2.23}] 8.44
+both metal2 [expr {$c2 - 2.7}] 10.6 [expr {$c2 + 2.7}] 11.9
+both metal1 [expr {$c2 - 1.0}] 7.55 [expr {$c2 + 1.0}] 11.9
+both metal1 [expr {$c2 - 2.23}] 7.55 [expr {$c2 + 2.23}] 8.44
 foreach y {10.95 11.5} {
-    via_row [expr {$c - 0.72}] 4 $y
+    via_row [expr {$c2 - 0.72}] 4 $y
 }
 
 # data and hold pairs, outer to inner: QH1, QH2, QD1, QD2
@@ -129,30 +131,31 @@ place_both npn13G2_2x1 QD1A QD2B $p3 $pair_y 1.85
 place_both npn13G2_2x1 QD2A QD1B $p4 $pair_y 1.85
 
 # EH: hold pair emitters to the collector of QC2
-both metal2 [expr {$p1 - 0.9}] 14.15 [expr {$c + 3.95}] 15.15
+set eh_x [expr {$c2 + 3.25}]
+set jumper_x [expr {$eh_x + 0.48}]
+both metal2 [expr {$p1 - 0.9}] 14.15 [expr {$jumper_x + 0.27}] 15.15
 both metal2 [expr {$p1 - 0.9}] 14.15 [expr {$p1 + 0.9}] 17.3
 both metal2 [expr {$p2 - 0.9}] 14.15 [expr {$p2 + 0.9}] 17.3
-both metal1 [expr {$p2 - 0.86}] 12.37 [expr {$p2 + 2.71}] 15.15
-via_row [expr {$p2 - 0.51}] 7 14.65
+both metal1 [expr {$p3 - 0.86}] 12.37 [expr {$p3 + 2.71}] 15.15
+via_row [expr {$p3 - 0.51}] 7 14.65
 
-# ED: data pair emitters to the collector of QC1
-both metal2 [expr {$p3 - 0.9}] 12.7 [expr {$p4 + 2.75}] 13.7
-both metal2 [expr {$p3 + 0.95}] 12.7 [expr {$p3 + 2.75}] 17.3
+# ED: data pair emitters joined beside their bases, then down to the
+# collector of QC1
+set ed_x [expr {$c2 + 7.31}]
+both metal2 [expr {$p3 + 2.7}] 17.4 [expr {$p4 - 0.85}] 18.6
 both metal2 [expr {$p4 + 0.95}] 12.7 [expr {$p4 + 2.75}] 17.3
-both metal1 [expr {$p3 - 0.86}] 12.37 [expr {$p3 + 2.71}] 13.7
-via_row [expr {$p3 - 0.51}] 7 13.2
+both metal2 [expr {$p4 - 0.9}] 12.7 [expr {$ed_x + 0.19}] 13.7
+both metal1 [expr {$p4 - 0.86}] 12.37 [expr {$p4 + 2.71}] 13.7
+via_row [expr {$p4 - 0.51}] 7 13.2
 
 # REE heads: ED straight up on Metal1, EH over a Metal3 jumper
-set ed_x [expr {$c + 7.31}]
-set eh_x [expr {$c + 3.25}]
-both metal1 [expr {$ed_x - 0.15}] 7.0 [expr {$ed_x + 0.15}] 13.39
+both metal1 [expr {$ed_x - 0.15}] 6.8 [expr {$ed_x + 0.15}] 13.39
 both_via1 $ed_x 13.2
-both_via1 $eh_x 7.25
-both metal2 [expr {$eh_x - 0.19}] 7.06 [expr {$eh_x + 0.67}] 7.44
-set jumper_x [expr {$eh_x + 0.48}]
+both_via1 $eh_x 7.05
+both metal2 [expr {$eh_x - 0.19}] 6.86 [expr {$jumper_x + 0.19}] 7.24
 foreach x [list $jumper_x [mirror $jumper_x]] {
-    via2 $x 7.25
-    rect metal3 [expr {$x - 0.19}] 7.06 [expr {$x + 0.19}] 14.84
+    via2 $x 7.05
+    rect metal3 [expr {$x - 0.19}] 6.86 [expr {$x + 0.19}] 14.84
     via2 $x 14.65
 }
 
@@ -283,25 +286,43 @@ both metal1 [expr {$middle - 5.65}] 11.14 [expr {$middle - 3.85}] 12.9
 rect metal1 [expr {$middle - 5.65}] 12.4 [expr {$middle + 5.65}] 12.9
 rect metal1 [expr {$middle - 0.5}] 12.4 [expr {$middle + 0.5}] 24.1
 
-# follower sinks: RF foot to the sink drains
-both metal1 [expr {$middle - 9.55}] 6.4 [expr {$middle - 8.75}] 7.1
+# Follower sinks: RF foot to the sink drains at the row ends, on Metal2
+# over the tail drain plate
+set foot_x [expr {$middle - 9.15}]
+both_via1 [expr {$foot_x - 0.24}] 7.1
+both_via1 [expr {$foot_x + 0.24}] 7.1
+both metal2 [expr {$foot_x - 0.43}] 6.0 [expr {$foot_x + 0.43}] 7.29
+both metal1 [expr {$foot_x - 0.43}] 6.88 [expr {$foot_x + 0.43}] 7.31
+set sink_plate_x [expr {$sink_x + 5.5}]
+both metal2 [expr {$sink_plate_x - 0.43}] 6.0 [expr {$foot_x + 0.43}] 6.4
+both_via1 [expr {$sink_plate_x - 0.24}] 6.2
+both_via1 [expr {$sink_plate_x + 0.24}] 6.2
 
-# Clock bus: CKL_N at 8.3 um and CKL at 8.9 um, each from the clock pair of
-# one latch to that of the other
-set bus_comp_y 8.3
-set bus_true_y 8.9
-rect metal2 [expr {$c - 4.5 - 0.15}] [expr {$bus_comp_y - 0.15}] [expr {[mirror $c] - 4.5 + 0.15}] [expr {$bus_comp_y + 0.15}]
-rect metal2 [expr {$c + 4.5 - 0.15}] [expr {$bus_true_y - 0.15}] [expr {[mirror $c] + 4.5 + 0.15}] [expr {$bus_true_y + 0.15}]
+# Clock bus, each line from the clock pair of one latch to that of the
+# other: CKL_N at 7.7 um, CKL at 9.5 um over the latches and at 8.9 um
+# between the followers. They are kept apart because their coupling counts
+# twice in the clock load.
+set bus_comp_y 7.7
+set bus_true_y 9.5
+set bus_dip_y 8.9
+set dip_x 7.0
+set comp_left [expr {$c2 - 4.475}]
+set true_left [expr {$c2 + 4.475}]
+rect metal2 [expr {$comp_left - 0.15}] [expr {$bus_comp_y - 0.15}] [expr {[mirror $true_left] + 0.15}] [expr {$bus_comp_y + 0.15}]
+rect metal2 [expr {$true_left - 0.15}] [expr {$bus_true_y - 0.15}] [expr {$middle - $dip_x + 0.15}] [expr {$bus_true_y + 0.15}]
+rect metal2 [expr {$middle + $dip_x - 0.15}] [expr {$bus_true_y - 0.15}] [expr {[mirror $comp_left] + 0.15}] [expr {$bus_true_y + 0.15}]
+both metal2 [expr {$middle - $dip_x - 0.15}] [expr {$bus_dip_y - 0.15}] [expr {$middle - $dip_x + 0.15}] [expr {$bus_true_y + 0.15}]
+rect metal2 [expr {$middle - $dip_x - 0.15}] [expr {$bus_dip_y - 0.15}] [expr {$middle + $dip_x + 0.15}] [expr {$bus_dip_y + 0.15}]
 
 # clock pair bases
-foreach {x y} [list [expr {$c - 4.5}] $bus_comp_y [expr {$c + 4.5}] $bus_true_y \
-        [mirror [expr {$c + 4.5}]] $bus_comp_y [mirror [expr {$c - 4.5}]] $bus_true_y] {
+foreach {x y} [list $comp_left $bus_comp_y $true_left $bus_true_y \
+        [mirror $true_left] $bus_comp_y [mirror $comp_left] $bus_true_y] {
     rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] 10.33
     via1 $x $y
 }
 
 # follower emitters and RF heads
-foreach {side y} [list -1 $bus_comp_y 1 $bus_true_y] {
+foreach {side y} [list -1 $bus_comp_y 1 $bus_dip_y] {
     set x [expr {$middle + 2.1 * $side}]
     set emitter [expr {$middle + 4.75 * $side}]
     rect metal2 [expr {min($x, $emitter) - 0.19}] 9.81 [expr {max($x, $emitter) + 0.19}] 10.19
@@ -309,6 +330,9 @@ foreach {side y} [list -1 $bus_comp_y 1 $bus_true_y] {
     rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] 10.19
     via1 $x $y
 
+    if {$side > 0} {
+        set y $bus_true_y
+    }
     set x [expr {$middle + 8.3 * $side}]
     set head [expr {$middle + 8.67 * $side}]
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.19}] [expr {$x + 0.15}] 12.74
@@ -319,13 +343,13 @@ foreach {side y} [list -1 $bus_comp_y 1 $bus_true_y] {
 
 # internal nets
 foreach {name layer x y} [list \
-    T1 metal2 $c 11.25 TD1 metal1 $c 6.2 ED1 metal2 [expr {$p4}] 13.2 EH1 metal2 [expr {$p1}] 14.65 \
-    T2 metal2 [mirror $c] 11.25 TD2 metal1 [mirror $c] 6.2 \
+    T1 metal2 $c2 11.25 TD1 metal1 $c2 6.0 ED1 metal2 [expr {$p4}] 13.2 EH1 metal2 [expr {$p1}] 14.65 \
+    T2 metal2 [mirror $c2] 11.25 TD2 metal1 [mirror $c2] 6.0 \
     ED2 metal2 [mirror [expr {$p4}]] 13.2 EH2 metal2 [mirror $p1] 14.65 \
     CKA_N metal2 $cka_x 14.0 CKA metal2 [mirror $cka_x] 14.0 \
     CKL_N metal2 $middle $bus_comp_y CKL metal2 $middle $bus_true_y \
     EL metal2 $middle 14.0 TDL metal1 $middle 7.0 \
-    FD2 metal1 [expr {$middle - 9.15}] 6.8 FD1 metal1 [mirror [expr {$middle - 9.15}]] 6.8] {
+    FD2 metal2 $foot_x 6.8 FD1 metal2 [mirror $foot_x] 6.8] {
     name_net $name $layer $x $y
 }
 
