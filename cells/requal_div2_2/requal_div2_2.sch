@@ -361,6 +361,19 @@ C {devices/lab_pin.sym} 60 390 0 1 {name=l109 sig_type=std_logic lab=VEE}
 N 60 360 80 360 {}
 C {devices/lab_pin.sym} 80 360 0 1 {name=l110 sig_type=std_logic lab=VEE}
 T {VBN decoupling} 1040 -560 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -440 0 0 {name=MC1
+l=4.5u
+w=28.4u
+ng=4
+m=2
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1100 -470 0 1 {name=l111 sig_type=std_logic lab=VEE}
+C {devices/lab_pin.sym} 1060 -440 0 0 {name=l112 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1100 -410 0 1 {name=l113 sig_type=std_logic lab=VEE}
+N 1100 -440 1120 -440 {}
+C {devices/lab_pin.sym} 1120 -440 0 1 {name=l114 sig_type=std_logic lab=VEE}
 T {Pins} 1040 200 0 0 0.4 0.4 {}
 C {devices/ipin.sym} 1100 240 0 0 {name=p_CK lab=CK}
 C {devices/ipin.sym} 1100 280 0 0 {name=p_CK_N lab=CK_N}

@@ -11,6 +11,7 @@ namespace import requal::*
 
 devices {
     npn13G2_1x1 npn13G2_2x1 lvn_w128_l0p5_ng32 lvn_w32_l0p5_ng8 lvn_w60_l0p5_ng15
+    lvn_w28p4_l4p5_ng4
     rppd_w3_l1p5 rppd_w3_l3p2 rppd_w1_l5 rppd_w1p5_l3p2 rppd_w4p5_l1 rppd_w0p5_l3p5
 }
 
@@ -339,6 +340,31 @@ foreach {side y} [list -1 $bus_comp_y 1 $bus_dip_y] {
     rect metal1 [expr {min($x, $head)}] 12.31 [expr {max($x, $head)}] 12.74
     rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     via1 $x $y
+}
+
+# VBN decoupling under the outer hold transistors
+set decap_x 1.0
+set decap_y 7.1
+place_both lvn_w28p4_l4p5_ng4 MC1L MC1R $decap_x $decap_y 19.82
+
+# sources and drains to VEE by a bar under the device and the cell edge
+both metal1 0.45 6.85 [expr {$decap_x + 19.75}] $decap_y
+both metal1 0.45 1.0 0.75 $decap_y
+
+# gates joined above the device and taken down to the VBN rail on Metal2
+set decap_top [expr {$decap_y + 7.1}]
+both poly [expr {$decap_x + 0.34}] [expr {$decap_top + 0.1}] [expr {$decap_x + 19.48}] [expr {$decap_top + 0.45}]
+both poly [expr {$decap_x + 0.34}] [expr {$decap_top + 0.1}] [expr {$decap_x + 1.0}] [expr {$decap_top + 0.65}]
+set gate_y [expr {$decap_top + 0.38}]
+foreach x [list [expr {$decap_x + 0.67}] [mirror [expr {$decap_x + 0.67}]]] {
+    polycont $x $gate_y
+}
+set strap_x [expr {$decap_x + 1.27}]
+both metal1 [expr {$decap_x + 0.48}] [expr {$gate_y - 0.19}] [expr {$strap_x + 0.19}] [expr {$gate_y + 0.19}]
+both_via1 $strap_x $gate_y
+both metal2 [expr {$strap_x - 0.19}] 2.81 [expr {$strap_x + 0.19}] [expr {$gate_y + 0.19}]
+foreach x [list $strap_x [mirror $strap_x]] {
+    via2 $x 3.0
 }
 
 # internal nets
