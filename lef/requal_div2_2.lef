@@ -58,18 +58,18 @@ MACRO requal_div2_2
         RECT 9.890 17.810 10.470 18.190 ;
         RECT 10.090 16.980 10.470 17.810 ;
         RECT 5.705 16.740 10.470 16.980 ;
-        RECT 59.490 16.980 59.870 20.090 ;
-        RECT 59.490 16.740 69.205 16.980 ;
+        RECT 58.290 16.980 58.670 19.890 ;
+        RECT 58.290 16.740 69.205 16.980 ;
       LAYER Metal2 ;
-        RECT 10.090 20.050 10.470 20.090 ;
-        RECT 16.365 20.050 16.745 20.090 ;
-        RECT 34.265 20.050 34.645 20.090 ;
-        RECT 59.490 20.050 59.870 20.090 ;
-        RECT 10.090 19.750 59.870 20.050 ;
-        RECT 10.090 19.710 10.470 19.750 ;
-        RECT 16.365 19.710 16.745 19.750 ;
-        RECT 34.265 19.710 34.645 19.750 ;
-        RECT 59.490 19.710 59.870 19.750 ;
+        RECT 10.090 19.850 10.470 19.890 ;
+        RECT 16.365 19.850 16.745 19.890 ;
+        RECT 34.265 19.850 34.645 19.890 ;
+        RECT 58.290 19.850 58.670 19.890 ;
+        RECT 10.090 19.550 58.670 19.850 ;
+        RECT 10.090 19.510 10.470 19.550 ;
+        RECT 16.365 19.510 16.745 19.550 ;
+        RECT 34.265 19.510 34.645 19.550 ;
+        RECT 58.290 19.510 58.670 19.550 ;
         RECT 9.940 18.190 10.220 19.000 ;
         RECT 9.890 17.810 10.270 18.190 ;
         RECT 9.940 17.000 10.220 17.810 ;
@@ -82,28 +82,32 @@ MACRO requal_div2_2
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.415 19.460 7.795 21.590 ;
+        RECT 7.415 19.460 7.795 21.790 ;
         RECT 5.755 19.020 9.455 19.460 ;
-        RECT 13.740 18.190 14.120 21.590 ;
+        RECT 13.740 18.190 14.120 21.790 ;
         RECT 24.025 19.460 26.985 22.220 ;
+        RECT 60.690 21.410 61.070 23.690 ;
         RECT 23.655 19.020 27.355 19.460 ;
         RECT 13.730 17.810 14.120 18.190 ;
         RECT 13.740 16.980 14.120 17.810 ;
+        RECT 73.390 16.980 73.770 23.690 ;
         RECT 13.740 16.740 18.455 16.980 ;
-        RECT 58.290 15.850 58.670 21.590 ;
-        RECT 73.430 16.740 78.155 16.980 ;
-        RECT 73.430 15.850 73.730 16.740 ;
-        RECT 58.290 15.550 73.730 15.850 ;
+        RECT 73.390 16.740 78.155 16.980 ;
       LAYER Metal2 ;
-        RECT 7.415 21.550 7.795 21.590 ;
-        RECT 13.740 21.550 14.120 21.590 ;
-        RECT 25.315 21.550 25.695 21.590 ;
-        RECT 58.290 21.550 58.670 21.590 ;
-        RECT 7.415 21.250 58.670 21.550 ;
-        RECT 7.415 21.210 7.795 21.250 ;
-        RECT 13.740 21.210 14.120 21.250 ;
-        RECT 25.315 21.210 25.695 21.250 ;
-        RECT 58.290 21.210 58.670 21.250 ;
+        RECT 60.690 23.650 61.070 23.690 ;
+        RECT 73.390 23.650 73.770 23.690 ;
+        RECT 60.690 23.350 73.770 23.650 ;
+        RECT 60.690 23.310 61.070 23.350 ;
+        RECT 73.390 23.310 73.770 23.350 ;
+        RECT 7.415 21.750 7.795 21.790 ;
+        RECT 13.740 21.750 14.120 21.790 ;
+        RECT 25.315 21.750 25.695 21.790 ;
+        RECT 60.690 21.750 61.070 21.790 ;
+        RECT 7.415 21.450 61.070 21.750 ;
+        RECT 7.415 21.410 7.795 21.450 ;
+        RECT 13.740 21.410 14.120 21.450 ;
+        RECT 25.315 21.410 25.695 21.450 ;
+        RECT 60.690 21.410 61.070 21.450 ;
         RECT 13.780 18.190 14.060 19.000 ;
         RECT 13.730 17.810 14.110 18.190 ;
         RECT 13.780 17.000 14.060 17.810 ;
@@ -116,32 +120,32 @@ MACRO requal_div2_2
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
-        RECT 41.890 16.980 42.270 22.790 ;
-        RECT 60.690 21.210 61.070 22.790 ;
+        RECT 43.090 16.980 43.470 18.690 ;
+        RECT 61.890 18.310 62.270 21.790 ;
         RECT 74.775 19.460 77.735 22.220 ;
         RECT 74.405 19.020 78.105 19.460 ;
-        RECT 87.640 18.190 88.020 21.590 ;
-        RECT 93.965 19.460 94.345 21.590 ;
+        RECT 87.640 18.190 88.020 21.790 ;
+        RECT 93.965 19.460 94.345 21.790 ;
         RECT 92.305 19.020 96.005 19.460 ;
         RECT 87.640 17.810 88.030 18.190 ;
         RECT 87.640 16.980 88.020 17.810 ;
-        RECT 32.555 16.740 42.270 16.980 ;
+        RECT 32.555 16.740 43.470 16.980 ;
         RECT 83.305 16.740 88.020 16.980 ;
       LAYER Metal2 ;
-        RECT 41.890 22.750 42.270 22.790 ;
-        RECT 60.690 22.750 61.070 22.790 ;
-        RECT 41.890 22.450 61.070 22.750 ;
-        RECT 41.890 22.410 42.270 22.450 ;
-        RECT 60.690 22.410 61.070 22.450 ;
-        RECT 60.690 21.550 61.070 21.590 ;
-        RECT 76.065 21.550 76.445 21.590 ;
-        RECT 87.640 21.550 88.020 21.590 ;
-        RECT 93.965 21.550 94.345 21.590 ;
-        RECT 60.690 21.250 94.345 21.550 ;
-        RECT 60.690 21.210 61.070 21.250 ;
-        RECT 76.065 21.210 76.445 21.250 ;
-        RECT 87.640 21.210 88.020 21.250 ;
-        RECT 93.965 21.210 94.345 21.250 ;
+        RECT 61.890 21.750 62.270 21.790 ;
+        RECT 76.065 21.750 76.445 21.790 ;
+        RECT 87.640 21.750 88.020 21.790 ;
+        RECT 93.965 21.750 94.345 21.790 ;
+        RECT 61.890 21.450 94.345 21.750 ;
+        RECT 61.890 21.410 62.270 21.450 ;
+        RECT 76.065 21.410 76.445 21.450 ;
+        RECT 87.640 21.410 88.020 21.450 ;
+        RECT 93.965 21.410 94.345 21.450 ;
+        RECT 43.090 18.650 43.470 18.690 ;
+        RECT 61.890 18.650 62.270 18.690 ;
+        RECT 43.090 18.350 62.270 18.650 ;
+        RECT 43.090 18.310 43.470 18.350 ;
+        RECT 61.890 18.310 62.270 18.350 ;
         RECT 87.700 18.190 87.980 19.000 ;
         RECT 87.650 17.810 88.030 18.190 ;
         RECT 87.700 17.000 87.980 17.810 ;
@@ -154,34 +158,32 @@ MACRO requal_div2_2
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
-        RECT 23.605 16.740 28.330 16.980 ;
-        RECT 28.030 15.850 28.330 16.740 ;
-        RECT 43.090 15.850 43.470 23.590 ;
-        RECT 61.890 19.710 62.270 23.590 ;
+        RECT 27.990 16.980 28.370 23.690 ;
+        RECT 59.490 19.510 59.870 23.690 ;
         RECT 65.825 19.460 68.785 22.220 ;
         RECT 85.015 19.460 85.395 20.090 ;
         RECT 65.455 19.020 69.155 19.460 ;
         RECT 83.355 19.020 87.055 19.460 ;
+        RECT 23.605 16.740 28.370 16.980 ;
         RECT 91.290 18.190 91.670 20.090 ;
         RECT 91.290 17.810 91.870 18.190 ;
         RECT 91.290 16.980 91.670 17.810 ;
         RECT 91.290 16.740 96.055 16.980 ;
-        RECT 28.030 15.550 43.470 15.850 ;
       LAYER Metal2 ;
-        RECT 43.090 23.550 43.470 23.590 ;
-        RECT 61.890 23.550 62.270 23.590 ;
-        RECT 43.090 23.250 62.270 23.550 ;
-        RECT 43.090 23.210 43.470 23.250 ;
-        RECT 61.890 23.210 62.270 23.250 ;
-        RECT 61.890 20.050 62.270 20.090 ;
-        RECT 67.115 20.050 67.495 20.090 ;
-        RECT 85.015 20.050 85.395 20.090 ;
-        RECT 91.290 20.050 91.670 20.090 ;
-        RECT 61.890 19.750 91.670 20.050 ;
-        RECT 61.890 19.710 62.270 19.750 ;
-        RECT 67.115 19.710 67.495 19.750 ;
-        RECT 85.015 19.710 85.395 19.750 ;
-        RECT 91.290 19.710 91.670 19.750 ;
+        RECT 27.990 23.650 28.370 23.690 ;
+        RECT 59.490 23.650 59.870 23.690 ;
+        RECT 27.990 23.350 59.870 23.650 ;
+        RECT 27.990 23.310 28.370 23.350 ;
+        RECT 59.490 23.310 59.870 23.350 ;
+        RECT 59.490 19.850 59.870 19.890 ;
+        RECT 67.115 19.850 67.495 19.890 ;
+        RECT 85.015 19.850 85.395 19.890 ;
+        RECT 91.290 19.850 91.670 19.890 ;
+        RECT 59.490 19.550 91.670 19.850 ;
+        RECT 59.490 19.510 59.870 19.550 ;
+        RECT 67.115 19.510 67.495 19.550 ;
+        RECT 85.015 19.510 85.395 19.550 ;
+        RECT 91.290 19.510 91.670 19.550 ;
         RECT 91.540 18.190 91.820 19.000 ;
         RECT 91.490 17.810 91.870 18.190 ;
         RECT 91.540 17.000 91.820 17.810 ;

@@ -165,13 +165,16 @@ place_both rppd_w3_l1p5 R1A R2B [expr {$p3 - 0.575}] 22.35 3.0
 place_both rppd_w3_l1p5 R2A R1B [expr {$p4 - 0.575}] 22.35 3.0
 both metal1 [expr {$p3 - 0.555}] 19.02 [expr {$p3 + 2.405}] 22.2
 both metal1 [expr {$p4 - 0.555}] 19.02 [expr {$p4 + 2.405}] 22.2
-both metal1 [expr {$p1 + 0.735}] 19.02 [expr {$p1 + 1.115}] 21.59
+both metal1 [expr {$p1 + 0.735}] 19.02 [expr {$p1 + 1.115}] 21.0
 both metal1 [expr {$p2 + 0.735}] 19.02 [expr {$p2 + 1.115}] 20.09
 
-# Output tracks: I at 19.9 um and I_N at 21.4 um over latch 1, and their
-# mirror images Q_N and Q over latch 2.
-set true_y 19.9
-set comp_y 21.4
+# Output tracks: I at 19.7 um and I_N at 21.6 um over latch 1, and their
+# mirror images Q_N and Q over latch 2. Q_N and I_N cross to the other
+# latch at 23.5 um, and Q at 18.5 um, so that the loop's tracks keep apart.
+set true_y 19.7
+set comp_y 21.6
+set cross_y 23.5
+set low_y 18.5
 set hold_true_x [expr {$p1 + 3.6}]
 set hold_comp_x [expr {$p2 - 1.7}]
 foreach x [list [expr {$p2 + 0.925}] [expr {$p4 + 0.925}] $hold_true_x] {
@@ -180,62 +183,63 @@ foreach x [list [expr {$p2 + 0.925}] [expr {$p4 + 0.925}] $hold_true_x] {
 foreach x [list [expr {$p1 + 0.925}] [expr {$p3 + 0.925}] $hold_comp_x] {
     both_via1 $x $comp_y
 }
+both metal1 [expr {$p1 + 0.735}] 21.0 [expr {$p1 + 1.115}] [expr {$comp_y + 0.19}]
 
 # hold pair bases: QH1 takes I, QH2 takes I_N
 both metal1 [expr {$p1 + 2.825}] 16.74 [expr {$hold_true_x + 0.19}] 16.98
 both metal1 [expr {$hold_true_x - 0.19}] 16.74 [expr {$hold_true_x + 0.19}] 20.09
 both metal1 [expr {$hold_comp_x - 0.19}] 16.74 [expr {$p2 - 0.975}] 16.98
-both metal1 [expr {$hold_comp_x - 0.19}] 16.74 [expr {$hold_comp_x + 0.19}] 21.59
+both metal1 [expr {$hold_comp_x - 0.19}] 16.74 [expr {$hold_comp_x + 0.19}] [expr {$comp_y + 0.19}]
 
-# Cross connections. In the middle, I and I_N (from the left) come down in
-# the right channel and Q and Q_N (from the right) in the left one. The
-# loop's inversion puts one crossing here: Q goes to the inner data
-# transistor of latch 1 and I to the inner one of latch 2.
-set channel_true [expr {$middle + 8.8}]
-set channel_comp [expr {$middle + 7.6}]
+# Cross connections, through the right channel: I comes down to QD1B,
+# Q_N and I_N rise to the crossing track, and Q drops to the low one. The loop's
+# inversion puts one crossing here: Q goes to the inner data transistor of
+# latch 1 and I to the inner one of latch 2.
+set down_true [expr {$middle + 7.6}]
+set jog_true [expr {$middle + 8.8}]
 set jog_comp [expr {$middle + 10.0}]
-set jog_true [expr {$middle + 11.2}]
-set cross_comp_y 22.6
-set cross_true_y 23.4
-
-rect metal2 [expr {$hold_true_x - 0.15}] [expr {$true_y - 0.15}] [expr {$channel_true + 0.15}] [expr {$true_y + 0.15}]
-rect metal2 [expr {$p1 + 0.775}] [expr {$comp_y - 0.15}] [expr {$channel_comp + 0.15}] [expr {$comp_y + 0.15}]
-rect metal2 [expr {$jog_true - 0.15}] [expr {$true_y - 0.15}] [expr {[mirror $hold_true_x] + 0.15}] [expr {$true_y + 0.15}]
-rect metal2 [expr {$jog_comp - 0.15}] [expr {$comp_y - 0.15}] [expr {[mirror $p1] - 0.775}] [expr {$comp_y + 0.15}]
-
-# Q and Q_N rise to their crossing tracks
-rect metal1 [expr {$jog_comp - 0.19}] [expr {$comp_y - 0.19}] [expr {$jog_comp + 0.19}] [expr {$cross_comp_y + 0.19}]
-via1 $jog_comp $comp_y
-via1 $jog_comp $cross_comp_y
-rect metal1 [expr {$jog_true - 0.19}] [expr {$true_y - 0.19}] [expr {$jog_true + 0.19}] [expr {$cross_true_y + 0.19}]
-via1 $jog_true $true_y
-via1 $jog_true $cross_true_y
-rect metal2 [expr {[mirror $channel_true] - 0.15}] [expr {$cross_comp_y - 0.15}] [expr {$jog_comp + 0.15}] [expr {$cross_comp_y + 0.15}]
-rect metal2 [expr {[mirror $channel_comp] - 0.15}] [expr {$cross_true_y - 0.15}] [expr {$jog_true + 0.15}] [expr {$cross_true_y + 0.15}]
-
-# Q down to the base of QD2A, Q_N under QD2A to the base of QD1A
-set x [mirror $channel_true]
-rect metal1 [expr {$x - 0.19}] 16.74 [expr {$x + 0.19}] [expr {$cross_comp_y + 0.19}]
-via1 $x $cross_comp_y
-rect metal1 [expr {$p4 + 2.825}] 16.74 $x 16.98
-set x [mirror $channel_comp]
-rect metal1 [expr {$x - 0.19}] 15.55 [expr {$x + 0.19}] [expr {$cross_true_y + 0.19}]
-via1 $x $cross_true_y
-
-# I down to the base of QD1B, I_N under QD1B to the base of QD2B
-set x $channel_true
-rect metal1 [expr {$x - 0.19}] 16.74 [expr {$x + 0.19}] [expr {$true_y + 0.19}]
-via1 $x $true_y
-rect metal1 $x 16.74 [mirror [expr {$p4 + 2.825}]] 16.98
-set x $channel_comp
-rect metal1 [expr {$x - 0.19}] 15.55 [expr {$x + 0.19}] [expr {$comp_y + 0.19}]
-via1 $x $comp_y
-
-# the outer data bases, reached under the inner data transistor
+set jog_top [expr {$middle + 11.2}]
 set data_x [expr {$p3 + 3.6}]
-both metal1 [expr {$data_x - 0.15}] 15.55 [mirror $channel_comp] 15.85
-both metal1 [expr {$data_x - 0.15}] 15.55 [expr {$data_x + 0.15}] 16.98
-both metal1 [expr {$p3 + 2.825}] 16.74 [expr {$data_x + 0.15}] 16.98
+
+proc track {x1 x2 y} {
+    rect metal2 [expr {min($x1, $x2) - 0.15}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y + 0.15}]
+}
+
+proc riser {x y1 y2} {
+    rect metal1 [expr {$x - 0.19}] [expr {min($y1, $y2) - 0.19}] [expr {$x + 0.19}] [expr {max($y1, $y2) + 0.19}]
+    via1 $x $y1
+    via1 $x $y2
+}
+
+# I: track over latch 1, down to the base of QD1B
+track $hold_true_x $down_true $true_y
+rect metal1 [expr {$down_true - 0.19}] 16.74 [expr {$down_true + 0.19}] [expr {$true_y + 0.19}]
+via1 $down_true $true_y
+rect metal1 $down_true 16.74 [mirror [expr {$p4 + 2.825}]] 16.98
+
+# Q_N: track over latch 2, across to the base of QD1A
+track $jog_true [mirror $hold_true_x] $true_y
+riser $jog_true $true_y $cross_y
+track $jog_true $data_x $cross_y
+
+# I_N: track over latch 1, across to the base of QD2B
+track [expr {$p1 + 0.925}] $jog_comp $comp_y
+riser $jog_comp $comp_y $cross_y
+track $jog_comp [mirror $data_x] $cross_y
+
+# Q: track over latch 2, under the others to the base of QD2A
+track $jog_top [mirror [expr {$p1 + 0.925}]] $comp_y
+riser $jog_top $comp_y $low_y
+track $jog_top [mirror $down_true] $low_y
+set x [mirror $down_true]
+rect metal1 [expr {$x - 0.19}] 16.74 [expr {$x + 0.19}] [expr {$low_y + 0.19}]
+via1 $x $low_y
+rect metal1 [expr {$p4 + 2.825}] 16.74 $x 16.98
+
+# the outer data bases, reached between the data transistors
+both metal1 [expr {$data_x - 0.19}] 16.74 [expr {$data_x + 0.19}] [expr {$cross_y + 0.19}]
+both_via1 $data_x $cross_y
+both metal1 [expr {$p3 + 2.825}] 16.74 [expr {$data_x + 0.19}] 16.98
 
 # output pins beside the hold pair bases
 proc grid {x} {
@@ -373,7 +377,7 @@ foreach {name layer x y} [list \
     T2 metal2 [mirror $c2] 11.25 TD2 metal1 [mirror $c2] 6.0 \
     ED2 metal2 [mirror [expr {$p4}]] 13.2 EH2 metal2 [mirror $p1] 14.65 \
     CKA_N metal2 $cka_x 14.0 CKA metal2 [mirror $cka_x] 14.0 \
-    CKL_N metal2 $middle $bus_comp_y CKL metal2 $middle $bus_true_y \
+    CKL_N metal2 $middle $bus_comp_y CKL metal2 $middle $bus_dip_y \
     EL metal2 $middle 14.0 TDL metal1 $middle 7.0 \
     FD2 metal2 $foot_x 6.8 FD1 metal2 [mirror $foot_x] 6.8] {
     name_net $name $layer $x $y
