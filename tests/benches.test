@@ -1,5 +1,4 @@
-# Tests of the measurements in benches/bias*.sp, benches/buffer*.sp and benches/vbn_ripple.sp,
-# run on stand-ins for the cells
+# Tests of the measurements in benches/*.sp, run on stand-ins for the cells
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -126,9 +125,17 @@ proc problems {output} {
 # Returns the figures of the bench's print lines as a dict, with a list of values in
 # print order for a figure that the deck prints more than once. Any error or warning
 # from ngspice, and any figure not a number or printed more or fewer times than the
-# deck prints it, fails the run.
-proc bench {name deck stub {parameters {}} {vdd 2.5}} {
+# deck prints it, fails the run. Lines in ending run after the deck's own control
+# lines, on the same results.
+proc bench {name deck stub {parameters {}} {vdd 2.5} {ending {}}} {
     lassign [assemble $name $deck $stub $parameters $vdd] directory lines
+    if {$ending ne ""} {
+        set end [lsearch -regexp $lines {(?i)^\.endc}]
+        if {$end < 0} {
+            error "[file tail $deck] has no .endc line"
+        }
+        set lines [linsert $lines $end {*}$ending]
+    }
     set expected {}
     foreach line $lines {
         if {[regexp -nocase {^\s*print\s+(.*)$} $line -> names]} {
@@ -776,5 +783,256 @@ test benches-9.11 {rate_ghz against 1 / (1.099 RC)} -body {
     set rate [dict get [bench latch_rc $latch_rate $path load=5f] rate_ghz]
     list [near $rate 60.7 2.0] $rate
 } -match glob -result {1 *}
+
+# div2.sp: swing
+# The cases join the bias stand-in, the requal_buf_2 stand-in of the buffer cases
+# (driver and loads) and div2_stub.sp, which divides by 2 from the power-up state
+# {start}. Each output is {top_*} under VCC when high and {swing_*} lower when low.
+
+set div2 [file join $benches div2.sp]
+set divider_nodes {cka cka_n el ckl ckl_n ed1 eh1 t1 ed2 eh2 t2 fd1 fd2 td1 td2 tdl}
+set divider_levels {top_i 0.05 top_in 0.05 top_q 0.05 top_qn 0.05
+    swing_i 0.3 swing_in 0.3 swing_q 0.3 swing_qn 0.3
+    start 0 every_edge 0 stuck 0 glitch 0 divider_supply 5m supply_step 0 peak_at 1.5042u
+    cka 2.3 cka_n 2.3 el 1.5 ckl 1.6 ckl_n 1.6 ed1 1.6 eh1 1.6 t1 0.8
+    ed2 1.6 eh2 1.6 t2 0.8 fd1 0.6 fd2 0.6 td1 0.55 td2 0.55 tdl 0.6}
+foreach node $divider_nodes {
+    dict set divider_levels ${node}_peak 0
+}
+
+proc divider_bench {name deck {changes {}} {cell div2_stub.sp} {ending {}}} {
+    global cases stub settled levels divider_levels
+    set parameters {}
+    dict for {key value} [dict merge $levels $divider_levels $changes] {
+        lappend parameters $key=$value
+    }
+    set path [joined $name [list $stub [file join $cases buffer_stub.sp] [file join $cases $cell]]]
+    bench $name $deck $path "$settled [join $parameters]" 2.5 $ending
+}
+
+test benches-10.1 {swing_mv is printed for I, I_N, Q and Q_N in turn, at the stand-in's swings} -body {
+    swings [divider_bench div2_rising $div2 {swing_i 0.29 swing_in 0.3 swing_q 0.31 swing_qn 0.32}]
+} -result {290.00 300.00 310.00 320.00}
+
+test benches-10.2 {unequal swings print in order, falling from I to Q_N} -body {
+    swings [divider_bench div2_falling $div2 {swing_i 0.32 swing_in 0.31 swing_q 0.3 swing_qn 0.29}]
+} -result {320.00 310.00 300.00 290.00}
+
+test benches-10.3 {I_N at 249 mV, under the div2_swing min, prints as such} -body {
+    swings [divider_bench div2_narrow $div2 {swing_in 0.249}]
+} -result {300.00 249.00 300.00 300.00}
+
+test benches-10.4 {Q at 401 mV, over the div2_swing max, prints as such} -body {
+    swings [divider_bench div2_wide $div2 {swing_q 0.401}]
+} -result {300.00 300.00 401.00 300.00}
+
+# I is low at the first sample when the divider starts with I low, and high when it
+# starts high. The sample is read from the bench's own measure line.
+test benches-10.5 {either power-up state gives positive swings} -body {
+    set result {}
+    foreach start {0 1} {
+        set figures [divider_bench div2_start_$start $div2 [list start $start]]
+        set log [read_text [file join $work div2_start_$start run.log]]
+        if {![regexp -line {^i_1\s+=\s+(\S+)} $log -> first]} {
+            error "no i_1 line in the log of start $start"
+        }
+        lappend result $start [swings $figures] [expr {$first > 2.3 ? "high" : "low"}]
+    }
+    set result
+} -result {0 {300.00 300.00 300.00 300.00} low 1 {300.00 300.00 300.00 300.00} high}
+
+# div2.sp: balance of the outputs
+# One pair differs by 6.1 mV and the other by 3 mV, so a bench that took the sum or
+# the smaller difference would show.
+
+foreach {case i i_n q q_n} {
+    10.6 0.3061 0.3    0.303  0.3
+    10.7 0.3    0.3061 0.3    0.303
+    10.8 0.303  0.3    0.3061 0.3
+    10.9 0.3    0.303  0.3    0.3061
+} {
+    test benches-$case "balance_mv is the larger pair difference, swings $i $i_n $q $q_n V" -body {
+        set figures [divider_bench div2_balance_$case $div2 \
+            [list swing_i $i swing_in $i_n swing_q $q swing_qn $q_n]]
+        format %.2f [dict get $figures balance_mv]
+    } -result 6.10
+}
+
+# div2.sp: device voltages
+# With VCC at 2.5 V the stand-in's VCEs are an output high level less ED or EH,
+# ED or EH less T, CKA or CKA_N less EL, and VCC less CKL or CKL_N. By default the
+# largest VCE is 0.9 V and the largest drain 0.6 V. Each case puts one device's VCE
+# at 1.401 V, just past the div2_vce max, and the other device on its emitter at
+# least 20 mV lower. The stand-in's outputs overshoot their high level by up to
+# 2.5 mV in the steps just after they switch, where ngspice stops its iterations
+# within its relative tolerance, so a VCE from an output may read up to 4 mV high.
+
+proc settled_vce {value} {
+    expr {$value >= 1.401 - 1e-6 && $value <= 1.405}
+}
+
+foreach {case device changes} {
+    10.10 QL1  {cka_n 2.45 el 1.049}
+    10.11 QL2  {cka 2.45 el 1.049}
+    10.12 QF1  {ckl 1.099}
+    10.13 QF2  {ckl_n 1.099}
+    10.14 QD1A {ed1 1.05 top_in 0.049 top_i 0.07}
+    10.15 QD2A {ed1 1.05 top_i 0.049 top_in 0.07}
+    10.16 QH1A {eh1 1.05 top_in 0.049 top_i 0.07}
+    10.17 QH2A {eh1 1.05 top_i 0.049 top_in 0.07}
+    10.18 QC1A {ed1 2.201}
+    10.19 QC2A {eh1 2.201}
+    10.20 QD1B {ed2 1.05 top_qn 0.049 top_q 0.07}
+    10.21 QD2B {ed2 1.05 top_q 0.049 top_qn 0.07}
+    10.22 QH1B {eh2 1.05 top_qn 0.049 top_q 0.07}
+    10.23 QH2B {eh2 1.05 top_q 0.049 top_qn 0.07}
+    10.24 QC1B {ed2 2.201}
+    10.25 QC2B {eh2 2.201}
+} {
+    test benches-$case "vce_max_v is the VCE of $device when it is the largest" -body {
+        set figures [divider_bench div2_vce_$device $div2 $changes]
+        set vce [dict get $figures vce_max_v]
+        list [settled_vce $vce] [near [dict get $figures vds_max_v] 0.6 1e-6] $vce
+    } -match glob -result {1 1 *}
+}
+
+foreach {case drain} {10.26 fd1 10.27 fd2 10.28 td1 10.29 td2 10.30 tdl} {
+    test benches-$case "vds_max_v is the drain $drain when it is the largest" -body {
+        set figures [divider_bench div2_vds_$drain $div2 [list $drain 1.321]]
+        list [near [dict get $figures vds_max_v] 1.321 1e-6] [near [dict get $figures vce_max_v] 0.9 1e-6]
+    } -result {1 1}
+}
+
+# A peak of 10 ps at 0.5 us, where every inner node is at half its final value,
+# takes ED2 less T2 to 0.4 V + 1.1 V and TD1 to 0.275 V + 1.125 V. In the 50 GHz
+# burst the peaks take CKA_N less EL to 2.3 V - 0.85 V and TDL to 0.6 V + 0.75 V.
+
+foreach {case about changes vce vds} {
+    10.31 {during the ramp} {peak_at 0.5u ed2_peak 1.1 td1_peak 1.125} 1.5 1.4
+    10.32 {during the 50 GHz burst} {peak_at 1.5042u el_peak -0.65 tdl_peak 0.75} 1.45 1.35
+} {
+    test benches-$case "peaks of 10 ps $about set vce_max_v and vds_max_v" -body {
+        set figures [divider_bench div2_peak_$case $div2 $changes]
+        list [near [dict get $figures vce_max_v] $vce 1e-4] [near [dict get $figures vds_max_v] $vds 1e-4]
+    } -result {1 1}
+}
+
+# div2.sp: supply current
+# The bias stand-in draws 0.2 mA, and each requal_buf_2 stand-in 1 mA or 3 mA with
+# its input, so counting the driver and the loads would add about 6 mA.
+
+test benches-10.33 {supply_ma is the divider's own 5 mA} -body {
+    set supply [dict get [divider_bench div2_supply $div2] supply_ma]
+    list [near $supply 5.0 0.05] $supply
+} -match glob -result {1 *}
+
+# The stand-in draws 2.5 mA while CK is low and 7.5 mA while it is high, so only an
+# average over whole clock periods reads 5 mA. div2.sp averages from 1.50095 us to
+# 1.50395 us, and with steps of up to 1 ns neither is a time point of its run.
+# ngspice's avg then spans only the points inside, here 1.50098 us to 1.50379 us,
+# and leaves out 0.2 ns of the low current.
+test benches-10.34 {supply_ma of a current that follows the clock is averaged over whole periods} -constraints knownMiss -body {
+    set supply [dict get [divider_bench div2_supply_step $div2 {supply_step 1}] supply_ma]
+    list [near $supply 5.0 0.05] $supply
+} -match glob -result {1 *}
+
+# div2.sp: missing and garbled input
+
+test benches-10.35 {stand-in without node TDL fails, with no device or supply figure} -body {
+    set status [catch {divider_bench div2_no_tdl $div2 {} div2_no_tdl.sp} message]
+    set log [read_text [file join $work div2_no_tdl run.log]]
+    list $status [string match {*x1.tdl*} $message] \
+        [regexp -line {^(vce_max_v|vds_max_v|supply_ma|balance_mv) = } $log]
+} -result {1 1 0}
+
+test benches-10.36 {stand-in with a PWL value that is not a number fails} -body {
+    divider_bench div2_garbled $div2 {} div2_garbled.sp
+} -returnCodes error -match glob -result {ngspice exited with status 1 *}
+
+test benches-10.37 {missing requal_div2_2 stand-in fails} -body {
+    divider_bench div2_nosuch $div2 {} nosuch.sp
+} -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
+
+# div2_edges.sp: output over input frequency
+# The bench's clock is ideal, so the requal_buf_2 stand-in serves the loads alone.
+# The div2_slow_edges row takes the ratio from 0.499 to 0.501. The glitch of the
+# stand-in inverts I for 30 ps once in the window and adds one rising crossing.
+
+set div2_edges [file join $benches div2_edges.sp]
+
+proc edges {figures} {
+    list [dict get $figures outputs] [dict get $figures inputs] [dict get $figures ratio]
+}
+
+proc slow_edges_row {ratio} {
+    expr {$ratio >= 0.499 && $ratio <= 0.501}
+}
+
+foreach {case about changes counts inside} {
+    11.1 {a divider}                            {}             {4 8 0.5}   1
+    11.2 {a stand-in that toggles on both edges} {every_edge 1} {8 8 1}     0
+    11.3 {a stuck stand-in}                     {stuck 1}      {0 8 0}     0
+    11.4 {a divider with one glitch}            {glitch 1}     {5 8 0.625} 0
+} {
+    test benches-$case "ratio of $about" -body {
+        set figures [divider_bench edges_$case $div2_edges $changes]
+        set counts {}
+        foreach value [edges $figures] {
+            lappend counts [format %g $value]
+        }
+        list $counts [slow_edges_row [dict get $figures ratio]]
+    } -result [list $counts $inside]
+}
+
+test benches-11.5 {missing requal_div2_2 stand-in fails} -body {
+    divider_bench edges_nosuch $div2_edges {} nosuch.sp
+} -returnCodes error -match glob -result {cannot read *nosuch.sp: *}
+
+# div2_edges.sp: a second count
+# The same run writes I - I_N and CK - CK_N, whose rising crossings inside the
+# bench's window give the input and output periods. Their quotient must match the
+# ratio to 1%, which a count off by a factor of 2 would miss by far.
+
+proc crossings {path from to} {
+    set times {}
+    set previous {}
+    foreach line [split [read_text $path] \n] {
+        if {[llength $line] != 2} {
+            continue
+        }
+        lassign $line time value
+        if {$previous ne ""} {
+            lassign $previous before level
+            if {$time > $from && $time <= $to && $level <= 0 && $value > 0} {
+                lappend times [expr {$before + ($time - $before) * -$level / ($value - $level)}]
+            }
+        }
+        set previous $line
+    }
+    return $times
+}
+
+proc period {times} {
+    if {[llength $times] < 2} {
+        error "[llength $times] crossings give no period"
+    }
+    expr {([lindex $times end] - [lindex $times 0]) / ([llength $times] - 1)}
+}
+
+test benches-11.6 {ratio equals the input period over the output period of the same run} -body {
+    set result {}
+    foreach every_edge {0 1} {
+        set name edges_periods_$every_edge
+        set figures [divider_bench $name $div2_edges [list every_edge $every_edge] div2_stub.sp \
+            {{wrdata output.txt v(i)-v(i_n)} {wrdata input.txt v(ck)-v(ck_n)}}]
+        set directory [file join $work $name]
+        set output [crossings [file join $directory output.txt] 1.5015e-6 1.5095e-6]
+        set input [crossings [file join $directory input.txt] 1.5015e-6 1.5095e-6]
+        set quotient [expr {[period $input] / [period $output]}]
+        set ratio [dict get $figures ratio]
+        lappend result [near $quotient $ratio [expr {0.01 * $ratio}]] [format %.2f $quotient]
+    }
+    set result
+} -result {1 0.50 1 1.00}
 
 cleanupTests
