@@ -35,7 +35,7 @@ meas tran q_1 find v(q) at=1.50245u
 meas tran q_2 find v(q) at=1.50345u
 meas tran qn_1 find v(q_n) at=1.50245u
 meas tran qn_2 find v(q_n) at=1.50345u
-meas tran supply_a avg i(vdut) from=1.50095u to=1.50395u
+meas tran supply_a avg i(vdut) from=1.501u to=1.504u
 
 * worst device voltages of the divider over the whole run;
 * (a + b + |a - b|) / 2 is the larger of a and b, in either order

@@ -50,7 +50,6 @@ MACRO requal_buf_2
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 10.845699 ;
     PORT
       LAYER Metal1 ;
         RECT 4.130 13.930 4.510 14.000 ;
@@ -65,7 +64,6 @@ MACRO requal_buf_2
   PIN A_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 10.845699 ;
     PORT
       LAYER Metal1 ;
         RECT 24.290 13.930 24.670 14.000 ;

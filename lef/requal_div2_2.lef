@@ -46,7 +46,6 @@ MACRO requal_div2_2
   PIN I
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 21.691399 ;
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
@@ -78,7 +77,6 @@ MACRO requal_div2_2
   PIN I_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 21.691399 ;
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
@@ -116,7 +114,6 @@ MACRO requal_div2_2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 21.691399 ;
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
@@ -154,7 +151,6 @@ MACRO requal_div2_2
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 21.691399 ;
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
@@ -192,7 +188,6 @@ MACRO requal_div2_2
   PIN CK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal1 ;
         RECT 45.410 15.760 45.790 15.830 ;
@@ -207,7 +202,6 @@ MACRO requal_div2_2
   PIN CK_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal1 ;
         RECT 55.970 15.760 56.350 15.830 ;
@@ -363,11 +357,7 @@ MACRO requal_div2_2
         RECT 89.970 1.600 90.270 5.800 ;
         RECT 91.730 1.600 92.030 5.800 ;
         RECT 93.490 1.600 93.790 5.800 ;
-        RECT 24.025 23.980 26.985 24.000 ;
-        RECT 32.975 23.980 35.935 24.000 ;
         RECT 50.380 12.900 51.380 24.000 ;
-        RECT 65.825 23.980 68.785 24.000 ;
-        RECT 74.775 23.980 77.735 24.000 ;
         RECT 45.230 12.400 56.530 12.900 ;
         RECT 45.230 11.380 47.030 12.400 ;
         RECT 54.730 11.380 56.530 12.400 ;

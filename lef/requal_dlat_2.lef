@@ -48,7 +48,6 @@ MACRO requal_dlat_2
   PIN CK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal1 ;
         RECT 11.485 10.090 13.435 10.330 ;
@@ -65,7 +64,6 @@ MACRO requal_dlat_2
   PIN CK_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 5.571800 ;
     PORT
       LAYER Metal1 ;
         RECT 36.485 10.090 38.435 10.330 ;
@@ -82,7 +80,6 @@ MACRO requal_dlat_2
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 10.845699 ;
     PORT
       LAYER Metal1 ;
         RECT 8.930 16.980 9.310 17.050 ;
@@ -97,7 +94,6 @@ MACRO requal_dlat_2
   PIN D_N
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 10.845699 ;
     PORT
       LAYER Metal1 ;
         RECT 40.610 16.980 40.990 17.050 ;
@@ -112,7 +108,6 @@ MACRO requal_dlat_2
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 10.845699 ;
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;
@@ -135,7 +130,6 @@ MACRO requal_dlat_2
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 10.845699 ;
     ANTENNADIFFAREA 2.220000 ;
     PORT
       LAYER Metal1 ;

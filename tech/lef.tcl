@@ -432,6 +432,24 @@ proc lef::obstruction_lines {obstructions moved} {
     return $lines
 }
 
+# Magic counts the base of an npn13G2 as gate area. No signal pin of a
+# REQUAL cell reaches a MOS gate, so its ANTENNAGATEAREA is dropped.
+proc lef::signal_gate_area {text} {
+    set output {}
+    set use ""
+    foreach line [split $text \n] {
+        if {[regexp {^  PIN \S+$} $line]} {
+            set use ""
+        } elseif {[regexp {^    USE (\S+) ;$} $line -> value]} {
+            set use $value
+        } elseif {$use eq "SIGNAL" && [regexp {^\s+ANTENNAGATEAREA } $line]} {
+            continue
+        }
+        lappend output $line
+    }
+    return [join $output \n]
+}
+
 proc lef::main {} {
     variable part
     variable site
@@ -493,6 +511,7 @@ proc lef::main {} {
     close $channel
     regsub -line {^[ \t]*NOWIREEXTENSIONATPIN .*\n} $text {} text
     set text [rails_only $cell $text [expr {$x2 - $x1}]]
+    set text [signal_gate_area $text]
 
     check_text $cell $text $names [expr {$x2 - $x1}] [expr {$y2 - $y1}] $class
     set channel [open $part w]

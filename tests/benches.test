@@ -927,11 +927,8 @@ test benches-10.33 {supply_ma is the divider's own 5 mA} -body {
 } -match glob -result {1 *}
 
 # The stand-in draws 2.5 mA while CK is low and 7.5 mA while it is high, so only an
-# average over whole clock periods reads 5 mA. div2.sp averages from 1.50095 us to
-# 1.50395 us, and with steps of up to 1 ns neither is a time point of its run.
-# ngspice's avg then spans only the points inside, here 1.50098 us to 1.50379 us,
-# and leaves out 0.2 ns of the low current.
-test benches-10.34 {supply_ma of a current that follows the clock is averaged over whole periods} -constraints knownMiss -body {
+# average over whole clock periods reads 5 mA.
+test benches-10.34 {supply_ma of a current that follows the clock is averaged over whole periods} -body {
     set supply [dict get [divider_bench div2_supply_step $div2 {supply_step 1}] supply_ma]
     list [near $supply 5.0 0.05] $supply
 } -match glob -result {1 *}

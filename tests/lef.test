@@ -502,4 +502,34 @@ test lef-5.10 {every committed LEF shows each supply as its rail alone} -body {
     set wrong
 } -result {}
 
+
+test lef-5.11 {a signal pin loses its gate area and keeps its diffusion area, a rail keeps both} -setup {
+    set child [checker]
+} -body {
+    $child eval {lef::signal_gate_area "  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 10.845699 ;
+    ANTENNADIFFAREA 1.110000 ;
+  END A
+  PIN VBN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    ANTENNAGATEAREA 52.000000 ;
+  END VBN
+"}
+} -cleanup {
+    interp delete $child
+} -result {  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.110000 ;
+  END A
+  PIN VBN
+    DIRECTION INPUT ;
+    USE ANALOG ;
+    ANTENNAGATEAREA 52.000000 ;
+  END VBN
+}
+
 cleanupTests

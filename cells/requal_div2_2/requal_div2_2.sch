@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 900 -320 0 1 {name=l38 sig_type=std_logic lab=VEE}
 T {Latch 1} 0 -280 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 40 -160 0 0 {name=R1A
 w=3u
-l=1.5u
+l=1.6u
 model=rppd
 body=VEE
 spiceprefix=X
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 40 -190 0 1 {name=l39 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 40 -130 0 1 {name=l40 sig_type=std_logic lab=I_N}
 C {sg13g2_pr/rppd.sym} 200 -160 0 0 {name=R2A
 w=3u
-l=1.5u
+l=1.6u
 model=rppd
 body=VEE
 spiceprefix=X
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 80 -40 0 1 {name=l74 sig_type=std_logic lab=VEE}
 T {Latch 2} 0 120 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 40 240 0 0 {name=R1B
 w=3u
-l=1.5u
+l=1.6u
 model=rppd
 body=VEE
 spiceprefix=X
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 40 210 0 1 {name=l75 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 40 270 0 1 {name=l76 sig_type=std_logic lab=Q_N}
 C {sg13g2_pr/rppd.sym} 200 240 0 0 {name=R2B
 w=3u
-l=1.5u
+l=1.6u
 model=rppd
 body=VEE
 spiceprefix=X

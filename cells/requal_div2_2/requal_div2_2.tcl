@@ -12,7 +12,7 @@ namespace import requal::*
 devices {
     npn13G2_1x1 npn13G2_2x1 lvn_w128_l0p5_ng32 lvn_w32_l0p5_ng8 lvn_w60_l0p5_ng15
     lvn_w28p4_l4p5_ng4
-    rppd_w3_l1p5 rppd_w3_l3p2 rppd_w1_l5 rppd_w1p5_l3p2 rppd_w4p5_l1 rppd_w0p5_l3p5
+    rppd_w3_l1p6 rppd_w3_l3p2 rppd_w1_l5 rppd_w1p5_l3p2 rppd_w4p5_l1 rppd_w0p5_l3p5
 }
 
 set sites 212
@@ -161,8 +161,8 @@ foreach x [list $jumper_x [mirror $jumper_x]] {
 }
 
 # loads and collectors. Latch 1: I_N on QH1 and QD1, I on QH2 and QD2.
-place_both rppd_w3_l1p5 R1A R2B [expr {$p3 - 0.575}] 22.35 3.0
-place_both rppd_w3_l1p5 R2A R1B [expr {$p4 - 0.575}] 22.35 3.0
+place_both rppd_w3_l1p6 R1A R2B [expr {$p3 - 0.575}] 22.35 3.0
+place_both rppd_w3_l1p6 R2A R1B [expr {$p4 - 0.575}] 22.35 3.0
 both metal1 [expr {$p3 - 0.555}] 19.02 [expr {$p3 + 2.405}] 22.2
 both metal1 [expr {$p4 - 0.555}] 19.02 [expr {$p4 + 2.405}] 22.2
 both metal1 [expr {$p1 + 0.735}] 19.02 [expr {$p1 + 1.115}] 21.0
