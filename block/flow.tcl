@@ -10,7 +10,7 @@ set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set site_width 0.48
 set row_height 25.2
 set row_count 3
-set row_sites 360
+set row_sites 440
 set margin_x 50.4
 set margin_y 25.2
 

@@ -2,7 +2,7 @@
 
 set design requal_clkgen
 set output build/block
-set cells {requal_bias requal_buf_2 requal_dlat_2 requal_fill_1 requal_fill_8}
+set cells {requal_bias requal_buf_2 requal_dlat_2 requal_div2_2 requal_fill_1 requal_fill_8}
 
 # cells as drawn
 # Read-only cells are copied byte for byte from their GDS, so the block

@@ -1,4 +1,5 @@
-// Clock path of buffers and a retiming latch, one bias cell a row.
+// Clock path of buffers, a retiming latch and a divide-by-2 with its I and Q
+// clocks buffered out, one bias cell a row.
 module requal_clkgen (
     input  wire CK,
     input  wire CK_N,
@@ -8,12 +9,17 @@ module requal_clkgen (
     output wire CKO_N,
     output wire Q,
     output wire Q_N,
+    output wire CKI,
+    output wire CKI_N,
+    output wire CKQ,
+    output wire CKQ_N,
     inout  wire VCC,
     inout  wire VEE
 );
 
     wire clock1, clock1_n, clock2, clock2_n, clock3, clock3_n;
     wire data, data_n, retimed, retimed_n;
+    wire phase_i, phase_i_n, phase_q, phase_q_n;
 
     // The VBN pins of the other cells are joined to their row's net by
     // block/flow.tcl once the cells are placed.
@@ -35,5 +41,12 @@ module requal_clkgen (
     requal_dlat_2 retime (.D(data), .D_N(data_n), .CK(clock3), .CK_N(clock3_n),
                           .Q(retimed), .Q_N(retimed_n), .VCC(VCC), .VEE(VEE));
     requal_buf_2 data_output (.A(retimed), .A_N(retimed_n), .Y(Q), .Y_N(Q_N), .VCC(VCC), .VEE(VEE));
+
+    // Divide-by-2 on the second stage's clock. Each of its four outputs
+    // drives one buffer input, so I and Q carry equal loads.
+    requal_div2_2 divider (.CK(clock2), .CK_N(clock2_n), .I(phase_i), .I_N(phase_i_n),
+                           .Q(phase_q), .Q_N(phase_q_n), .VCC(VCC), .VEE(VEE));
+    requal_buf_2 phase_i_output (.A(phase_i), .A_N(phase_i_n), .Y(CKI), .Y_N(CKI_N), .VCC(VCC), .VEE(VEE));
+    requal_buf_2 phase_q_output (.A(phase_q), .A_N(phase_q_n), .Y(CKQ), .Y_N(CKQ_N), .VCC(VCC), .VEE(VEE));
 
 endmodule

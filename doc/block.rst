@@ -4,13 +4,16 @@ Routed block
 requal_clkgen is the library's routed block. It is a small clock path of
 every row cell that exists: CK enters a requal_buf_2 and passes two more
 buffer stages, the third stage clocks a requal_dlat_2 that retimes D, and
-buffers drive the clock and Q back out. Each row holds one requal_bias, and
-fill cells close the rows. The divide-by-2 joins the block when it is built.
+buffers drive the clock and Q back out. The second stage also clocks a
+requal_div2_2, and a buffer on each of its output pairs drives I and Q out
+as CKI and CKQ, so that all four outputs of the divider carry one buffer
+input. Each row holds one requal_bias, and fill cells close the rows.
 The sign-off's routed check judges the block by the kit's DRC and by LVS,
 and requires that it use every row cell as now drawn.
 
 ``make block`` builds it under build/block/ from block/requal_clkgen.v in
-about 15 s. block/flow.tcl runs OpenROAD directly, and block/gds.tcl merges
+about 4.5 min, most of it in the detailed router's pin access for the
+divider, whose output nets run across the cell on Metal1 and Metal2. block/flow.tcl runs OpenROAD directly, and block/gds.tcl merges
 the cells' GDS into the routed GDS in Magic.
 
 Floorplan
@@ -19,13 +22,14 @@ Floorplan
 =========================  ==================================================
 item                       value
 =========================  ==================================================
-die                        273.6 by 126.0 um
-core                       172.8 by 75.6 um at (50.4, 25.2) um
-rows                       3 rows of 360 sites, N, FS and N
-instances                  3 requal_bias, 6 requal_buf_2, 1 requal_dlat_2,
-                           31 requal_fill_8 and 20 requal_fill_1
-ports                      CK, CK_N, D, D_N in, CKO, CKO_N, Q, Q_N out, on
-                           Metal2; VCC and VEE on Metal5
+die                        312.0 by 126.0 um
+core                       211.2 by 75.6 um at (50.4, 25.2) um
+rows                       3 rows of 440 sites, N, FS and N
+instances                  3 requal_bias, 8 requal_buf_2, 1 requal_dlat_2,
+                           1 requal_div2_2 and 36 fill cells
+ports                      CK, CK_N, D, D_N in, CKO, CKO_N, Q, Q_N, CKI,
+                           CKI_N, CKQ, CKQ_N out, on Metal2; VCC and VEE on
+                           Metal5
 signal routing             Metal2 to Metal5
 =========================  ==================================================
 
@@ -75,7 +79,8 @@ Rail currents
 branch currents sit at their own places, from cells/CELL/CELL.rails: the
 tail current of a buffer or a latch enters VCC at one load or the other and
 leaves VEE across the source strips of its tail. These tables take the
-specification's supply budgets (buffer 2.6 mA, latch 3.8 mA, bias 0.4 mA),
+specification's supply budgets (buffer 2.6 mA, latch 3.8 mA, divider
+7.6 mA, bias 0.4 mA),
 which are above every measured supply current. A branch between two strap
 stacks splits by distance, and the layers of a rail share a segment's
 current by conductance, each layer at its own worst share over the sheet
@@ -88,16 +93,17 @@ On the block it printed:
 ==============  =========================================  ============  =========
 item            place                                      figure        limit
 ==============  =========================================  ============  =========
-rail segment    VCC at y 50.4 um, x 193.83 to 207.75 um    4.033 mA      
-  Metal1        share 0.548                                2.209 mA      2.400 mA
-  Metal2        share 0.649                                2.617 mA      4.800 mA
-strap stack     VCC at y 50.4 um, x 138.15 um, 15 cuts     4.182 mA      6.000 mA
-Via1 stitching  VCC at y 50.4 um, x 187.0 to 188.0 um      3.375 mA      4.000 mA
+rail segment    VCC at y 50.4 um, x 179.91 to 193.83 um    3.797 mA      
+  Metal1        share 0.548                                2.080 mA      2.400 mA
+  Metal2        share 0.649                                2.464 mA      4.800 mA
+strap stack     VCC at y 50.4 um, x 124.23 um, 15 cuts     5.316 mA      6.000 mA
+Via1 stitching  VCC at y 50.4 um, x 124.93 to 125.93 um    1.817 mA      4.000 mA
 ==============  =========================================  ============  =========
 
-Metal1 is the tightest, at 92% of its limit. A block with heavier cells
-facing each other more often, such as divide-by-2 stages in both rows,
-may need straps closer than 13.92 um, and the check will say so.
+The strap stack next to the divider is the tightest, at 89% of its limit,
+and Metal1 follows at 87%. A block with heavier cells facing each other
+more often, such as divide-by-2 stages in both rows, may need straps closer
+than 13.92 um, and the check will say so.
 
 What is not checked here
 ------------------------
