@@ -11,6 +11,7 @@ The supply is 2.5 V (2.375 V to 2.625 V) with the substrate as VEE. Every signal
 | requal_bias | tail reference for the VBN rail | built; drawn checks and specification rows pass; in Liberty with its supply and no timing |
 | requal_buf_2 | CML buffer, 2 mA tail | built; drawn checks, specification rows, logic, Liberty and arcs pass, energy items open |
 | requal_dlat_2 | CML D-latch with its own clock followers, 2 mA tail | built; drawn checks, specification rows, logic, Liberty and arcs pass, energy items open; the stretch row latch_clk_q is missed at ss |
+| requal_div2_2 | CML divide-by-2, I at 0 and Q at 90 degrees, with a limiting clock stage | built; drawn checks, logic, the div2 and div2_edges rows pass; rate and phase (div2_fmax) not built yet; the fault without the limiting stage is a listed miss |
 | requal_fill_1, requal_fill_8 | rails and bias rail only | built; drawn checks pass |
 
 The other cells of the plan are listed, with what is missing, in the pending list (see below). Each cell has its schematic, layout script and Verilog model in cells/CELL/, its LEF in lef/ and its datasheet in doc/cells/. The Liberty files of the three corners are in lib/.
@@ -35,6 +36,7 @@ A block of REQUAL cells is placed and routed like any standard-cell block, with 
 - Every row holds exactly one requal_bias. Placing it at a fixed place at the start of each row is the simplest way.
 - VBN is local to its row and is never routed. The Metal3 bias rails join by abutment, fill cells included. After detailed placement, give each row its own VBN net, connect the VBN pin of every instance in the row to it, and mark the net special so that neither router takes it. Rows must never share a VBN net, because a difference in VEE between rows would move their tail currents.
 - Fill the rows with requal_fill_8 and requal_fill_1.
+- Where a requal_div2_2 output drives another cell, give the other three outputs an equal load, because an unequal load moves the phase of Q.
 - The power grid puts follow pins 2.4 um wide on Metal1 and on Metal2 over every rail, joined by Via1 along their length, and straps them up to Metal5 at least every 15 um of row, with at least one cut for each 0.4 mA at every level of each strap's via stack. The cells keep every cut out of the rail bands, so the grid's vias may land anywhere on a rail. Give the follow pins their width, because pdngen would otherwise take the narrowest supply pin shape of a cell.
 - Route signals on Metal2 to Metal5, and then run `tclsh block/rails.tcl BLOCK.def` on the routed DEF. It checks every rail segment and every strap against the cells' branch currents at their places (cells/CELL/CELL.rails).
 
