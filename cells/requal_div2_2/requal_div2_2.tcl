@@ -15,7 +15,7 @@ devices {
     rppd_w3_l1p6 rppd_w3_l3p2 rppd_w1_l5 rppd_w1p5_l3p2 rppd_w4p5_l1 rppd_w0p5_l3p5
 }
 
-set sites 216
+set sites 212
 set width [begin requal_div2_2 $sites]
 rails
 ties
@@ -288,7 +288,7 @@ foreach {x y} [list $k0 $bus_comp_y $k1 $bus_true_y \
 }
 
 # followers over the decoupling, their emitters down to the bus
-set follower_x 21.4
+set follower_x 20.4
 set follower_y 18.48
 place_both npn13G2_1x1 QF2 QF1 $follower_x $follower_y 0.0
 both metal2 [expr {$follower_x + 0.9}] 17.9 [expr {$tap_x + 0.15}] 18.6
@@ -304,24 +304,30 @@ place_both rppd_w1_l5 RF2 RF1 $rf_x 7.31 1.0
 both metal1 [expr {$rf_x + 0.98}] 12.41 [expr {$tap_x + 0.19}] 12.79
 both_via1 $tap_x 12.6
 rect metal1 [expr {$rf_x + 0.02}] 6.4 [expr {$sink_x + 6.46}] 7.0
-set foot_x [mirror [expr {$rf_x + 0.98}]]
-rect metal1 $foot_x 6.0 [expr {$sink1_x + 1.2}] 6.6
-rect metal1 $foot_x 6.0 [expr {$foot_x + 0.76}] 7.0
+
+# RF1's foot lies over the end of T2, so it reaches the sink of QF1 on Metal2
+set foot_x [mirror [expr {$rf_x + 0.5}]]
+set sink_tap [expr {$sink1_x + 1.26}]
+via1 $foot_x 7.03
+rect metal2 [expr {$foot_x - 0.19}] 6.84 [expr {$sink_tap + 0.19}] 7.22
+rect metal2 [expr {$sink_tap - 0.19}] 6.01 [expr {$sink_tap + 0.19}] 7.22
+via1 $sink_tap 6.2
 
 # limiting stage: QL1 beside QF2 with its load to the left, RDL at the left
 # end over the limiting tail
-set limit_x 14.2
+set limit_x 13.2
 place_both npn13G2_1x1 QL1 QL2 $limit_x $follower_y 0.0
-set load_x 7.0
+set load_x 6.0
 place_both rppd_w3_l3p2 RL1 RL2 $load_x 20.8 3.0
 set rdl_x 3.6
 place rppd_w1p5_l3p2 RDL $rdl_x 16.0
 
 # CKA_N and CKA: collector to the load and to the follower base
 both metal1 [expr {$load_x + 2.5}] 19.49 [expr {$limit_x + 0.925}] 20.67
-both metal1 [expr {$limit_x + 0.9}] 19.49 16.75 19.73
-both metal1 16.45 17.22 16.75 19.73
-both metal1 16.45 17.22 [expr {$follower_x - 0.9}] 17.46
+set cka_x [expr {$limit_x + 2.4}]
+both metal1 [expr {$limit_x + 0.9}] 19.49 [expr {$cka_x + 0.15}] 19.73
+both metal1 [expr {$cka_x - 0.15}] 17.22 [expr {$cka_x + 0.15}] 19.73
+both metal1 [expr {$cka_x - 0.15}] 17.22 [expr {$follower_x - 0.9}] 17.46
 
 # EL: emitters and the head of RDL joined at 23.45 um
 set el_y 23.45
@@ -337,7 +343,7 @@ rect metal2 [expr {$rdl_tap - 0.19}] 6.01 [expr {$rdl_tap + 0.19}] 15.91
 via1 $rdl_tap 6.2
 
 # clock inputs on the limiting pair bases
-set clock_pin_x 12.48
+set clock_pin_x 11.52
 signal_pin CK $clock_pin_x 17.34 [expr {$limit_x - 0.8}] 0.24 input
 signal_pin CK_N [mirror $clock_pin_x] 17.34 [mirror [expr {$limit_x - 0.8}]] 0.24 input
 
@@ -371,10 +377,10 @@ foreach {name layer x y} [list \
     T1 metal2 $c2 11.25 TD1 metal1 $c2 6.0 ED1 metal2 [expr {$o1 + 5.0}] 13.2 EH1 metal2 $o0 14.65 \
     T2 metal2 [mirror $c2] 11.25 TD2 metal1 [mirror $c2] 6.0 \
     ED2 metal2 [mirror [expr {$o1 + 5.0}]] 13.2 EH2 metal2 [mirror $o0] 14.65 \
-    CKA_N metal1 16.6 18.5 CKA metal1 [mirror 16.6] 18.5 \
+    CKA_N metal1 $cka_x 18.5 CKA metal1 [mirror $cka_x] 18.5 \
     CKL_N metal2 $tap_x 14.0 CKL metal2 [mirror $tap_x] 14.0 \
     EL metal2 $middle $el_y TDL metal2 $rdl_tap 11.0 \
-    FD2 metal1 [expr {$rf_x + 0.5}] 6.7 FD1 metal1 [expr {$foot_x + 0.38}] 6.7] {
+    FD2 metal1 [expr {$rf_x + 0.5}] 6.7 FD1 metal2 [expr {$foot_x + 1.0}] 7.03] {
     name_net $name $layer $x $y
 }
 
