@@ -196,7 +196,8 @@ both metal1 [expr {$o0 + 2.34}] 15.45 [expr {$o0 + 6.59}] 15.75
 both metal1 [expr {$o0 + 2.34}] 15.45 [expr {$o0 + 2.64}] 16.98
 
 # Output tracks: I at 19.9 um from QH2A and I_N at 21.6 um from QH1A and
-# QD1A, Q and Q_N likewise. QH1's collector rises at the crossing.
+# QD1A, Q and Q_N likewise. QH1A's collector rises at its inner end and
+# QH1B's at the crossing.
 set true_y 19.9
 set comp_y 21.6
 set riser_x [expr {$o1 + 2.4}]
@@ -251,7 +252,7 @@ column metal2 $in_x $comp_y $base_low
 via1 $in_x $base_low
 rect metal1 $in_x 10.09 $right_edge 10.33
 
-# Q_N: base of QD1A, under I_N's track at 21.0 um
+# Q_N: base of QD1A
 set jog_y 21.0
 track $riser2_x $cross_x $comp_y
 column metal2 $cross_x $comp_y $jog_y
