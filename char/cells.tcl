@@ -16,6 +16,10 @@ namespace eval cells {
     # kind fill: no Liberty, its Verilog model copied
     # kind pair: one differential input pair, each output a copy of one input
     # kind latch: data and clock pairs, transparent while the clock's true pin is high
+    # kind divider: a clock pair and two latches in a loop, the first output
+    # pair taking the second pair's complement as the clock rises and the
+    # second pair taking the first as it falls; no reset, so its runs start
+    # from the configuration's start state
     variable cells {
         requal_bias {
             kind bias
@@ -31,6 +35,12 @@ namespace eval cells {
             data {D D_N}
             clock {CK CK_N}
             outputs {Q Q_N}
+        }
+        requal_div2_2 {
+            kind divider
+            clock {CK CK_N}
+            outputs {I I_N Q Q_N}
+            clock_transition 100
         }
         requal_fill_1 {
             kind fill

@@ -10,6 +10,7 @@ source [file join $here cells.tcl]
 source [file join $here measure.tcl]
 source [file join $here views.tcl]
 source [file join $here latch.tcl]
+source [file join $here divider.tcl]
 
 namespace eval char {
     variable program characterise.tcl
@@ -223,6 +224,8 @@ proc char::place {task {arc ""}} {
     append text ", corner [dict get $task corner name]"
     if {[dict get $task type] eq "latch_constraint"} {
         append text ", D slew [dict get $task slew] ps, CK slew [dict get $task clock_slew] ps"
+    } elseif {[dict get $task type] eq "divider"} {
+        append text ", load [dict get $task load] fF"
     } else {
         append text ", slew [dict get $task slew] ps, load [dict get $task load] fF"
     }
@@ -234,10 +237,21 @@ proc char::tasks {corners} {
     foreach corner $corners {
         foreach cell [cells::names] {
             set kind [cells::kind $cell]
-            if {$kind ni {pair latch}} {
+            if {$kind ni {pair latch divider}} {
                 continue
             }
-            set type [expr {$kind eq "pair" ? "pair" : "latch_delay"}]
+            set type [dict get {pair pair latch latch_delay divider divider} $kind]
+
+            # a divider run holds every slew of the grid at one load
+            if {$kind eq "divider"} {
+                set j 0
+                foreach load $cells::loads {
+                    lappend tasks [dict create type divider cell $cell corner $corner slews $cells::slews \
+                        load $load name "$cell.[dict get $corner name].l$j"]
+                    incr j
+                }
+                continue
+            }
             set i 0
             foreach slew $cells::slews {
                 set j 0
@@ -269,7 +283,7 @@ proc char::tasks {corners} {
 }
 
 proc char::by_length {first second} {
-    set order {latch_constraint 0 latch_delay 1 pair 2}
+    set order {latch_constraint 0 divider 1 latch_delay 2 pair 3}
     return [expr {[dict get $order [dict get $first type]] - [dict get $order [dict get $second type]]}]
 }
 
@@ -286,7 +300,7 @@ proc char::start {worker folder kit setup} {
     set queue [lrange $queue 1 end]
     set name [dict get $task name]
     set deck [dict get {pair char::pair_deck latch_delay latch::delay_deck
-        latch_constraint latch::constraint_deck} [dict get $task type]]
+        latch_constraint latch::constraint_deck divider divider::deck} [dict get $task type]]
     if {[catch {$deck $task $kit $setup} text]} {
         set failure $text
         return
@@ -334,16 +348,17 @@ proc char::output {worker folder kit setup task channel log} {
     start $worker $folder $kit $setup
 }
 
-# A constraint run that stopped on a time step too small goes to the front
-# of the queue with the next largest step, while steps are left.
+# A constraint or divider run that stopped on a time step too small goes to
+# the front of the queue with the next largest step, while steps are left.
 proc char::retry {task problem} {
     variable queue
     variable retries
-    if {[dict get $task type] ne "latch_constraint" || ![string match -nocase "*timestep too small*" $problem]} {
+    set steps [steps $task]
+    if {$steps eq "" || ![string match -nocase "*timestep too small*" $problem]} {
         return 0
     }
     set attempt [expr {[dict exists $task attempt] ? [dict get $task attempt] : 0}]
-    if {$attempt + 1 >= [llength $latch::steps]} {
+    if {$attempt + 1 >= [llength $steps]} {
         return 0
     }
     dict set task attempt [expr {$attempt + 1}]
@@ -352,13 +367,27 @@ proc char::retry {task problem} {
     return 1
 }
 
+# largest time steps of a run's attempts, or none where a run has one try
+proc char::steps {task} {
+    switch -- [dict get $task type] {
+        latch_constraint {
+            return $latch::steps
+        }
+        divider {
+            return $divider::steps
+        }
+    }
+    return {}
+}
+
 proc char::attempts {task} {
-    if {[dict get $task type] ne "latch_constraint"} {
+    set steps [steps $task]
+    if {$steps eq ""} {
         return ""
     }
     set attempt [expr {[dict exists $task attempt] ? [dict get $task attempt] : 0}]
-    return " at a largest step of [lindex $latch::steps $attempt] ps, attempt [expr {$attempt + 1}]\
-        of [llength $latch::steps]"
+    return " at a largest step of [lindex $steps $attempt] ps, attempt [expr {$attempt + 1}]\
+        of [llength $steps]"
 }
 
 # ngspice exits with 0 after most errors in .control, so the log is read too
@@ -387,6 +416,11 @@ proc char::record_task {task base log} {
         latch_constraint {
             lassign [latch::record_constraint $task $log] key figures
             dict set results $key $figures
+        }
+        divider {
+            dict for {key figures} [divider::record $task $base] {
+                dict set results $key $figures
+            }
         }
     }
 }
@@ -621,6 +655,39 @@ proc char::cell_figures {cell corner} {
             dict set figures constraints $constraints
             dict set figures pins [list $d $d_n $ck $ck_n $q $q_n]
         }
+        divider {
+            lassign [divider::pins $cell] ck ck_n i i_n q q_n
+            set leakage {}
+            set first [dict get [grid_table $cell $corner leakage] [lindex $cells::slews 0] \
+                [lindex $cells::loads 0]]
+            foreach state [lsort [dict keys $first]] {
+                lappend leakage $state [grid_mean $cell $corner [list leakage $state]]
+            }
+            dict set figures leakage $leakage
+            set capacitance {}
+            foreach pin [list $ck $ck_n] {
+                lappend capacitance $pin [list \
+                    [grid_mean $cell $corner [list capacitance $pin rise]] \
+                    [grid_mean $cell $corner [list capacitance $pin fall]]]
+            }
+            dict set figures capacitance $capacitance
+
+            # clock edges 1 to 4 at a slew; each output carries half of the
+            # cell's energy at the edge that switches it
+            set arcs {}
+            foreach {input output rise fall} [list $ck $i 1 3 $ck_n $i_n 3 1 $ck $q 2 4 $ck_n $q_n 4 2] {
+                set tables [dict create]
+                foreach figure {delay_rise delay_fall slew_rise slew_fall} {
+                    dict set tables $figure [grid_table $cell $corner [list arc "$input $output" $figure]]
+                }
+                dict set tables energy_rise [halved [grid_table $cell $corner [list energy $rise]]]
+                dict set tables energy_fall [halved [grid_table $cell $corner [list energy $fall]]]
+                lappend arcs [list $input $output] $tables
+            }
+            dict set figures arcs $arcs
+            dict set figures pins [list $ck $ck_n $i $i_n $q $q_n]
+            dict set figures clock_transition [cells::get $cell clock_transition]
+        }
     }
     return $figures
 }
@@ -666,6 +733,15 @@ proc char::specify_entries {cell corner slew load} {
                         lappend entries [list hold $edge $clock $data $limit]
                     }
                 }
+            }
+        }
+        divider {
+            lassign [divider::pins $cell] ck ck_n i i_n q q_n
+            foreach {kind input output data} [list posedge $ck $i $q_n negedge $ck_n $i_n $q \
+                    negedge $ck $q $i posedge $ck_n $q_n $i_n] {
+                set figures [dict get [grid_table $cell $corner [list arc "$input $output"]] $slew $load]
+                lappend entries [list edge $kind $input $output $data [dict get $figures delay_rise] \
+                    [dict get $figures delay_fall]]
             }
         }
     }

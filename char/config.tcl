@@ -1,7 +1,7 @@
 # Reads the parts of the sign-off configuration that the characteriser shares
 # with signoff: the corners (from the included limits file), the [spice]
-# options and each cell's fixture. Only these keys are read, and a line in
-# one of their blocks that is not understood stops the read.
+# options and each cell's fixture and start state. Only these keys are read,
+# and a line in one of their blocks that is not understood stops the read.
 
 namespace eval config {
     variable corner_keys {name process res cap hbt vdd temp}
@@ -41,13 +41,47 @@ proc config::number_value {path number text} {
     return [scan $word %g]
 }
 
+# TOML inline table of plain strings on one line, as a dict
+proc config::table_value {path number text} {
+    if {![regexp {^\{(.*)\}\s*(?:#.*)?$} $text -> body]} {
+        error "$path:$number: not an inline table"
+    }
+    set result [dict create]
+    set rest [string trim $body]
+    while {$rest ne ""} {
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*"([^"\\]*)"\s*(,\s*|$)(.*)$} $rest -> key value comma rest]
+                || ($comma eq "" && $rest ne "")} {
+            error "$path:$number: inline table not understood"
+        }
+        if {[dict exists $result $key]} {
+            error "$path:$number: $key given twice"
+        }
+        dict set result $key $value
+        set rest [string trim $rest]
+    }
+    return $result
+}
+
+# a level as signoff writes it: a number, vdd, or arithmetic on both
+proc config::volts {text vdd} {
+    set token {\s*(vdd|[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?|[-+*/()])}
+    if {![regexp "^($token)+\\s*\$" $text]} {
+        error "'$text' is no level"
+    }
+    if {[catch {expr [string map [list vdd "($vdd)"] $text]} value] || ![string is double -strict $value]} {
+        error "'$text' is no level"
+    }
+    return $value
+}
+
 # Returns a dict: corners (name -> dict), options (string), fixtures
-# (cell -> text), files (every file read, for error messages). Blocks of one
+# (cell -> text), starts (cell -> dict net -> level), files (every file
+# read, for error messages). Blocks of one
 # corner name add up, as in signoff; config::corners checks them.
 proc config::load {path {result {}}} {
     variable corner_keys
     if {$result eq ""} {
-        set result [dict create corners {} options "" fixtures {} files {}]
+        set result [dict create corners {} options "" fixtures {} starts {} files {}]
     }
     dict lappend result files $path
     set table ""
@@ -112,6 +146,8 @@ proc config::load {path {result {}}} {
             cell {
                 if {$key in {name fixture}} {
                     dict set block $key [string_value $path $number $value]
+                } elseif {$key eq "start"} {
+                    dict set block start [table_value $path $number $value]
                 }
             }
         }
@@ -165,6 +201,12 @@ proc config::close_block {path table block result} {
                     error "$path:[dict get $block line]: cell with a fixture but no name"
                 }
                 dict set result fixtures [dict get $block name] [dict get $block fixture]
+            }
+            if {[dict exists $block start]} {
+                if {![dict exists $block name]} {
+                    error "$path:[dict get $block line]: cell with a start but no name"
+                }
+                dict set result starts [dict get $block name] [dict get $block start]
             }
         }
     }

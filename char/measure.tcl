@@ -231,3 +231,25 @@ proc measure::excess {data name from switch to} {
     set total [integral $data $name $from $to]
     return [expr {$total - $before * ($switch - $from) - $after * ($to - $switch)}]
 }
+
+# A vector that must stand: it moves less than limit (V) either way from
+# its value at from, up to to.
+proc measure::stands {data name from to limit} {
+    set times [vector $data time]
+    set values [vector $data $name]
+    set start [value_at $data $name $from]
+    set end [value_at $data $name $to]
+    set moved [expr {abs($end - $start)}]
+    set first [expr {[index_before $times $from] + 1}]
+    foreach t [lrange $times $first end] v [lrange $values $first end] {
+        if {$t >= $to} {
+            break
+        }
+        set moved [expr {max($moved, abs($v - $start))}]
+    }
+    if {$moved >= $limit} {
+        error "$name moves by [format %.1f [expr {$moved * 1e3}]] mV where it must stand\
+            (less than [format %.1f [expr {$limit * 1e3}]] mV)"
+    }
+    return $moved
+}

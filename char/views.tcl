@@ -139,6 +139,9 @@ proc views::cell_text {cell slews loads max_slew max_load constraint_slews} {
         latch {
             lappend lines {*}[latch_text $cell $slews $loads $max_slew $max_load $constraint_slews]
         }
+        divider {
+            lappend lines {*}[divider_text $cell $slews $loads $max_load]
+        }
         default {
             error "$name: kind [dict get $cell kind] has no Liberty writer"
         }
@@ -271,6 +274,45 @@ proc views::latch_text {cell slews loads max_slew max_load constraint_slews} {
             "      max_capacitance : $max_load;"
         lappend lines {*}[timing_lines $slews $loads $data positive_unate combinational \
             [dict get $arcs [list $data $output]]]
+        lappend lines {*}[timing_lines $slews $loads $clock "" $edge [dict get $arcs [list $clock $output]]]
+        lappend lines "    \}"
+    }
+    return $lines
+}
+
+# A divider's figures: leakage and capacitance as a latch's, arcs "CK I",
+# "CK_N I_N", "CK Q" and "CK_N Q_N", and the clock's max_transition. Each
+# output rail has a flip-flop of its own on its own clock rail, as the
+# latch's Q_N has, and each group's first state is 0 at power-up: I and Q
+# low.
+proc views::divider_text {cell slews loads max_load} {
+    lassign [dict get $cell pins] ck ck_n i i_n q q_n
+    set clock_transition [dict get $cell clock_transition]
+    if {[number $clock_transition] > [lindex $slews end]} {
+        error "[dict get $cell name]: a max_transition of $clock_transition ps lies beyond the slew index"
+    }
+    set lines [leakage_lines [dict get $cell leakage]]
+    foreach {state clocked_on next_state} [list "IS, ISN" $ck $q_n "IS2, ISN2" "!$ck_n" $q_n \
+            "QS, QSN" "!$ck" $i "QS2, QSN2" $ck_n $i] {
+        lappend lines "    ff ($state) \{" "      clocked_on : \"$clocked_on\";" \
+            "      next_state : \"$next_state\";" "    \}"
+    }
+
+    set capacitance [dict get $cell capacitance]
+    foreach pin [list $ck $ck_n] {
+        lassign [dict get $capacitance $pin] rise_capacitance fall_capacitance
+        lappend lines "    pin ($pin) \{" "      direction : input;" "      clock : true;" \
+            "      capacitance : [number [expr {($rise_capacitance + $fall_capacitance) / 2.0}]];" \
+            "      rise_capacitance : [number $rise_capacitance];" \
+            "      fall_capacitance : [number $fall_capacitance];" \
+            "      max_transition : [number $clock_transition];" "    \}"
+    }
+
+    set arcs [dict get $cell arcs]
+    foreach output [list $i $i_n $q $q_n] state {IS ISN2 QS QSN2} clock [list $ck $ck_n $ck $ck_n] \
+            edge {rising_edge falling_edge falling_edge rising_edge} {
+        lappend lines "    pin ($output) \{" "      direction : output;" "      function : \"$state\";" \
+            "      max_capacitance : $max_load;"
         lappend lines {*}[timing_lines $slews $loads $clock "" $edge [dict get $arcs [list $clock $output]]]
         lappend lines "    \}"
     }

@@ -24,4 +24,7 @@ module requal_div2_2 (
         Q <= I;
         Q_N <= I_N;
     end
+
+    // begin generated specify (char/)
+    // end generated specify
 endmodule

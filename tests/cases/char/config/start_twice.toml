@@ -1,0 +1,5 @@
+include = "good.limits.toml"
+
+[[cell]]
+name = "requal_div2_2"
+start = {I = "vdd - 0.3", I = "vdd"}
