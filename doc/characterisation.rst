@@ -101,6 +101,50 @@ that stops so is therefore run again at 4 ps and then 3 ps instead of 5 ps,
 and the count of such runs is printed at the end. Any other failure, or a
 third stop, ends the characterisation as for a pair.
 
+Dividers
+--------
+
+The divide-by-2 has no reset, so each run starts from the start state that
+the sign-off configuration gives the cell (I and Q low). Its nets are held
+there by ``.ic`` for the operating point, with CK low and CK_N high, as the
+sign-off starts the cell. The clock then makes four edges at one slew: CK
+rises and I rises, CK falls and Q rises, CK rises and I falls, CK falls and
+Q falls, while I_N and Q_N move the other way. Every output rail so makes
+both edges once. At each edge the two outputs that hold may move by less
+than half the swing, or the run fails, which catches a divider that races
+through both latches.
+
+One run holds all three slews at one load, the slowest first, so a corner
+takes three runs. The edges follow each other 2 ns and one ramp apart, as
+the sign-off walks a sequential cell with a vector every 2 ns. The HBTs'
+temperatures depend on how long each state lasted, and a temperature
+difference across the limiting stage's pair moves its crossing further the
+slower the clock edge is. The 100 ps edges therefore come straight from the
+start state, and the faster edges follow them.
+
+Liberty gives each output rail a flip-flop on its own clock rail, as the
+latch does for Q_N:
+
++--------+---------------------+---------------------+------------------------+
+| output | flip-flop           | takes               | arc                    |
++========+=====================+=====================+========================+
+| I      | IS on CK            | Q_N                 | CK, rising_edge        |
++--------+---------------------+---------------------+------------------------+
+| I_N    | ISN2 on !CK_N       | Q (the complement   | CK_N, falling_edge     |
+|        |                     | of Q_N)             |                        |
++--------+---------------------+---------------------+------------------------+
+| Q      | QS on !CK           | I                   | CK, falling_edge       |
++--------+---------------------+---------------------+------------------------+
+| Q_N    | QSN2 on CK_N        | I_N (the complement | CK_N, rising_edge      |
+|        |                     | of I)               |                        |
++--------+---------------------+---------------------+------------------------+
+
+The first variable of each group is 0 at power-up, so I and Q start low and
+I_N and Q_N high, which is the start state. CK and CK_N have a
+max_transition of 100 ps, the slowest edge with which the limiting stage
+must still divide. The energy of a clock edge is shared by the two outputs
+that it switches, and the leakage is given for each level of the clock pair.
+
 Energy of a CML cell
 --------------------
 
@@ -116,6 +160,13 @@ hand calculations of the load delay, the supply current and the pin
 capacitance from the kit's models, and the rising and falling delays with a
 second simulation.
 
+The divider's stand-in is two such latches of ideal pairs in a loop, which
+are never open together, with different capacitances inside on I, Q and the
+complements. Its delays, slews and energy are checked in the same way. For
+requal_div2_2 itself, a second simulation measures Q after both falling
+edges of CK with ngspice's own measures and compares them with the built
+Liberty at 100 ps slew and 5 fF, where the two edges are several ps apart.
+
 Run size
 --------
 
@@ -126,3 +177,9 @@ constraint run takes about a minute. With both cells, ``make liberty`` ran
 67 ngspice runs (one of them again at a smaller step) in 225 s with 8
 workers on the development machine, about 29 minutes of CPU, and in 783 s
 with 2 workers in a CI run on two cores.
+
+requal_div2_2 adds three runs a corner, one for each load, and a run takes
+12 s to 19 s. With the divider, ``make liberty`` ran 76 ngspice runs (one of
+them again at a smaller step) in 882 s with 2 workers on two cores of the
+development machine, of which the nine divider runs took 134 s of CPU, about
+67 s of the whole.

@@ -26,5 +26,12 @@ module requal_div2_2 (
     end
 
     // begin generated specify (char/)
+    // Written by char/characterise.tcl from the requal_tt Liberty, slew 25 ps and load 20 fF.
+    specify
+        (posedge CK => (I +: Q_N)) = (0.0156, 0.0185);
+        (negedge CK_N => (I_N +: Q)) = (0.0158, 0.0188);
+        (negedge CK => (Q +: I)) = (0.0151, 0.0184);
+        (posedge CK_N => (Q_N +: I_N)) = (0.0155, 0.0182);
+    endspecify
     // end generated specify
 endmodule
