@@ -76,8 +76,8 @@ proc config::volts {text vdd} {
 
 # Returns a dict: corners (name -> dict), options (string), fixtures
 # (cell -> text), starts (cell -> dict net -> level), files (every file
-# read, for error messages). Blocks of one
-# corner name add up, as in signoff; config::corners checks them.
+# read, for error messages). Blocks of one corner name add up, as in
+# signoff; config::corners checks them.
 proc config::load {path {result {}}} {
     variable corner_keys
     if {$result eq ""} {

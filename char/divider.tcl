@@ -5,13 +5,12 @@
 # rising edge of CK, Q and Q_N after each falling one.
 
 namespace eval divider {
-    # Middle of the first clock edge after the start, and the time from the
-    # end of one edge to the middle of the next, ps. The sign-off walks a
-    # sequential cell with one vector every 2 ns and makes the measured edge
-    # a ramp later, so each state here lasts as long before its edge as it
-    # does there. The HBTs heat and cool over that time, and a temperature
-    # difference across the limiting stage's pair moves its crossing by more
-    # the slower the clock edge is.
+    # Middle of the first clock edge after the start, ps, and the time
+    # between the middles of two edges less the later one's ramp. The
+    # sign-off walks a sequential cell with one vector every 2 ns and puts
+    # the measured edge a ramp later, so each state here lasts as long
+    # before its edge as it does there. The HBTs heat and cool over that
+    # time, and their temperatures move the delays.
     variable first 300.0
     variable period 2000.0
 
@@ -52,8 +51,10 @@ proc divider::edges {cell} {
 }
 
 # The slowest clock edges come first, straight from the start state, as the
-# sign-off measures the first edge from power-up; the temperatures that the
-# toggling leaves behind move the faster edges less.
+# sign-off measures the first edge from power-up. The faster edges follow
+# after the slower ones have toggled the cell, which moved their delays by
+# 0.6 ps at most against runs of their own (the extracted requal_div2_2 at
+# ss and 60 fF).
 proc divider::order {slews} {
     return [lsort -real -decreasing $slews]
 }
@@ -111,8 +112,9 @@ proc divider::deck {task kit setup} {
     lappend lines {*}[start_lines $task $setup]
 
     # CK starts low, as the sign-off starts a cell's inputs where legal. The
-    # middle of each ramp is a point of its own, so that ngspice takes a
-    # short step where the clock pair crosses.
+    # middle of each ramp and a few times after its end are points of their
+    # own, so that ngspice takes short steps where the clock pair crosses
+    # and the outputs move, and an ideal cell's edges are sampled finely too.
     set ck_points [list 0 $low]
     set ck_n_points [list 0 $high]
     set middle_level [expr {($low + $high) / 2.0}]
@@ -166,7 +168,7 @@ proc divider::record {task base} {
         lassign $span slew begin middle end
         lassign $edge direction outputs standing
         set key [list $cell [dict get $task corner name] $slew $load]
-        set cycle [expr {($number - 1) % 4 + 1}]
+        set position [expr {($number - 1) % 4 + 1}]
         set where "at slew $slew ps, clock edge $number"
         set from [expr {$begin * 1e-12}]
         set to [expr {($end + [set char::hold] - 1.0) * 1e-12}]
@@ -190,7 +192,7 @@ proc divider::record {task base} {
         if {[catch {measure::excess $data i(vcell) $from $switch $to} charge]} {
             error "[char::place $task "supply energy $where"]: $charge"
         }
-        dict set results $key energy $cycle [expr {$vdd * $charge * 1e15}]
+        dict set results $key energy $position [expr {$vdd * $charge * 1e15}]
 
         # capacitance of the clock pair, the base current taken out; each
         # pin edge comes twice at a slew, and the figure is the mean
