@@ -28,10 +28,10 @@ module requal_div2_2 (
     // begin generated specify (char/)
     // Written by char/characterise.tcl from the requal_tt Liberty, slew 25 ps and load 20 fF.
     specify
-        (posedge CK => (I +: Q_N)) = (0.0156, 0.0185);
-        (negedge CK_N => (I_N +: Q)) = (0.0158, 0.0188);
-        (negedge CK => (Q +: I)) = (0.0151, 0.0184);
-        (posedge CK_N => (Q_N +: I_N)) = (0.0155, 0.0182);
+        (posedge CK => (I +: Q_N)) = (0.0153, 0.0183);
+        (negedge CK_N => (I_N +: Q)) = (0.0152, 0.0185);
+        (negedge CK => (Q +: I)) = (0.0151, 0.0180);
+        (posedge CK_N => (Q_N +: I_N)) = (0.0150, 0.0180);
     endspecify
     // end generated specify
 endmodule
