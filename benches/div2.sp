@@ -7,7 +7,7 @@ Xbias vbn vcc 0 requal_bias
 
 * CK at L0 through 50 ohm into a requal_buf_2 driver: four periods at
 * 1 GHz from 1.5 us, then 20 periods at 50 GHz from 1.504 us
-Vslow slow 0 pulse(0 1 1.5u 100p 100p 400p 1n 4)
+Vslow slow 0 pulse(0 1 1.5u 50p 50p 450p 1n 4)
 Vfast fast 0 pulse(0 1 1.504u 3p 3p 7p 20p 20)
 Ea ca 0 vol='v(vcc) - 0.3 + 0.3 * (v(slow) + v(fast))'
 Eb cb 0 vol='v(vcc) - 0.3 * (v(slow) + v(fast))'

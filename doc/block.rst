@@ -12,8 +12,7 @@ The sign-off's routed check judges the block by the kit's DRC and by LVS,
 and requires that it use every row cell as now drawn.
 
 ``make block`` builds it under build/block/ from block/requal_clkgen.v in
-about 4.5 min, most of it in the detailed router's pin access for the
-divider, whose output nets run across the cell on Metal1 and Metal2. block/flow.tcl runs OpenROAD directly, and block/gds.tcl merges
+about 2 min, most of it in the detailed router's pin access. block/flow.tcl runs OpenROAD directly, and block/gds.tcl merges
 the cells' GDS into the routed GDS in Magic.
 
 Floorplan
@@ -26,7 +25,7 @@ die                        312.0 by 126.0 um
 core                       211.2 by 75.6 um at (50.4, 25.2) um
 rows                       3 rows of 440 sites, N, FS and N
 instances                  3 requal_bias, 8 requal_buf_2, 1 requal_dlat_2,
-                           1 requal_div2_2 and 36 fill cells
+                           1 requal_div2_2 and 43 fill cells
 ports                      CK, CK_N, D, D_N in, CKO, CKO_N, Q, Q_N, CKI,
                            CKI_N, CKQ, CKQ_N out, on Metal2; VCC and VEE on
                            Metal5
@@ -93,15 +92,15 @@ On the block it printed:
 ==============  =========================================  ============  =========
 item            place                                      figure        limit
 ==============  =========================================  ============  =========
-rail segment    VCC at y 50.4 um, x 179.91 to 193.83 um    3.797 mA      
-  Metal1        share 0.548                                2.080 mA      2.400 mA
-  Metal2        share 0.649                                2.464 mA      4.800 mA
-strap stack     VCC at y 50.4 um, x 124.23 um, 15 cuts     5.316 mA      6.000 mA
+rail segment    VCC at y 50.4 um, x 124.23 to 138.15 um    3.936 mA      
+  Metal1        share 0.548                                2.157 mA      2.400 mA
+  Metal2        share 0.649                                2.555 mA      4.800 mA
+strap stack     VCC at y 50.4 um, x 207.75 um, 15 cuts     5.510 mA      6.000 mA
 Via1 stitching  VCC at y 50.4 um, x 124.93 to 125.93 um    1.817 mA      4.000 mA
 ==============  =========================================  ============  =========
 
-The strap stack next to the divider is the tightest, at 89% of its limit,
-and Metal1 follows at 87%. A block with heavier cells facing each other
+The strap stack next to the divider is the tightest, at 92% of its limit,
+and Metal1 follows at 90%. A block with heavier cells facing each other
 more often, such as divide-by-2 stages in both rows, may need straps closer
 than 13.92 um, and the check will say so.
 

@@ -95,7 +95,7 @@ test block-2.1 {every instance's VBN is on its own row's net and no other} -body
         }
     }
     list $seen [dict size $rows] $wrong
-} -match glob -result {49 49 {}}
+} -match glob -result {56 56 {}}
 
 test block-2.2 {the bias nets are neither routed nor ordinary nets} -body {
     set text [read_text $def]
