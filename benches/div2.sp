@@ -7,7 +7,7 @@ Xbias vbn vcc 0 requal_bias
 
 * CK at L0 through 50 ohm into a requal_buf_2 driver: four periods at
 * 1 GHz from 1.5 us, then 20 periods at 50 GHz from 1.504 us
-Vslow slow 0 pulse(0 1 1.5u 50p 50p 450p 1n 4)
+Vslow slow 0 pulse(0 1 1.5u 100p 100p 400p 1n 4)
 Vfast fast 0 pulse(0 1 1.504u 3p 3p 7p 20p 20)
 Ea ca 0 vol='v(vcc) - 0.3 + 0.3 * (v(slow) + v(fast))'
 Eb cb 0 vol='v(vcc) - 0.3 * (v(slow) + v(fast))'
@@ -22,7 +22,7 @@ Xload_i i i_n zi zi_n vbn vcc 0 requal_buf_2
 Xload_q q q_n zq zq_n vbn vcc 0 requal_buf_2
 
 .control
-tran 1p 1.5045u 0 1n
+tran 1p 1.5045u 0 0.5n
 
 * Settled levels at 1 GHz, one input period apart: I moves after each
 * rising edge of CK, Q after each falling edge. Which level comes first
