@@ -48,22 +48,26 @@ First review
        a node.
      - Now: buffer_swing and latch_swing at every corner, supply and
        temperature end, and the loop capacitances of the first latch
-       extraction in Row template, Template height. Later: div2_swing and
-       div2_rate.
+       extraction in Row template, Template height; div2_swing, 264 mV to
+       316 mV on the extracted divider, whose outputs carry 8.0 fF to 8.4 fF
+       (datasheet of requal_div2_2). Later: div2_rate.
    * - 4
      - One buffer on I and none on Q moves the phase of Q to 85 degrees.
      - medium
      - Equal loads on all four divider outputs in every phase bench and in
        the routed block; mirror-symmetric latches.
-     - Later: div2_phase_order and the fault that exchanges I and Q.
+     - Now: the routed block loads each of the divider's four outputs with
+       one buffer input, and the divider's I and Q wiring differ by 0.20 fF.
+       Later: div2_phase_order and the fault that exchanges I and Q.
    * - 5
      - A divider with slow clock edges divides by one.
      - medium
      - A limiting clock stage at the divider input, and a CK max_transition
        in Liberty.
-     - Now: the latch's Liberty gives CK and CK_N a max_transition of
-       100 ps, the top of its grid. Later: div2_slow_edges and the fault
-       that removes the stage.
+     - Now: the latch's and the divider's Liberty give CK and CK_N a
+       max_transition of 100 ps, the top of the grid. div2_slow_edges reads
+       0.5 at every corner. The divider without its stage reads 0.5 too, so
+       the fault that removes it is not caught and is listed as a miss.
    * - 6
      - A switched emitter follower resets to VCC - VBE, which saturates a
        tree driven at L0, and an L1 output has no legal sink.
@@ -142,8 +146,8 @@ Second review
      - Now: bias_startup_tail_vds, a 2 mA tail under a degenerated HBT with
        its base at VCC, at most 1.14 V, and buffer_vds and latch_vds, each
        the highest tail and sink VDS of its bench from the start of the
-       supply ramp. Later: the divider bench, under
-       plan:case:tail_vds_powerup.
+       supply ramp, and div2_vds the same for the divider's three tails and
+       two sinks, at most 1.20 V.
    * - 6
      - Two bias cells on one VBN can block each other's start-up if the
        start-up senses VBN, leaving every tail at half current.
