@@ -6,9 +6,9 @@ Vcc vcc 0 pwl(0 0 1u {vdd})
 Xbias vbn vcc 0 requal_bias
 
 * CK at L0 through 50 ohm into a requal_buf_2 driver: four periods at
-* 1 GHz from 1.5 us, then 20 periods at 50 GHz from 1.504 us
-Vslow slow 0 pulse(0 1 1.5u 100p 100p 400p 1n 4)
-Vfast fast 0 pulse(0 1 1.504u 3p 3p 7p 20p 20)
+* 1 GHz from 1.1 us, then 20 periods at 50 GHz from 1.104 us
+Vslow slow 0 pulse(0 1 1.1u 80p 80p 420p 1n 4)
+Vfast fast 0 pulse(0 1 1.104u 3p 3p 7p 20p 20)
 Ea ca 0 vol='v(vcc) - 0.3 + 0.3 * (v(slow) + v(fast))'
 Eb cb 0 vol='v(vcc) - 0.3 * (v(slow) + v(fast))'
 Rca ca cp 50
@@ -22,20 +22,20 @@ Xload_i i i_n zi zi_n vbn vcc 0 requal_buf_2
 Xload_q q q_n zq zq_n vbn vcc 0 requal_buf_2
 
 .control
-tran 1p 1.5045u 0 0.5n
+tran 1p 1.1045u 0 1n
 
 * Settled levels at 1 GHz, one input period apart: I moves after each
 * rising edge of CK, Q after each falling edge. Which level comes first
 * depends on the power-up state, so the swing is the size of the step.
-meas tran i_1 find v(i) at=1.50195u
-meas tran i_2 find v(i) at=1.50295u
-meas tran in_1 find v(i_n) at=1.50195u
-meas tran in_2 find v(i_n) at=1.50295u
-meas tran q_1 find v(q) at=1.50245u
-meas tran q_2 find v(q) at=1.50345u
-meas tran qn_1 find v(q_n) at=1.50245u
-meas tran qn_2 find v(q_n) at=1.50345u
-meas tran supply_a avg i(vdut) from=1.501u to=1.504u
+meas tran i_1 find v(i) at=1.10195u
+meas tran i_2 find v(i) at=1.10295u
+meas tran in_1 find v(i_n) at=1.10195u
+meas tran in_2 find v(i_n) at=1.10295u
+meas tran q_1 find v(q) at=1.10245u
+meas tran q_2 find v(q) at=1.10345u
+meas tran qn_1 find v(q_n) at=1.10245u
+meas tran qn_2 find v(q_n) at=1.10345u
+meas tran supply_a avg i(vdut) from=1.101u to=1.104u
 
 * worst device voltages of the divider over the whole run;
 * (a + b + |a - b|) / 2 is the larger of a and b, in either order

@@ -793,17 +793,27 @@ set div2 [file join $benches div2.sp]
 set divider_nodes {cka cka_n el ckl ckl_n ed1 eh1 t1 ed2 eh2 t2 fd1 fd2 td1 td2 tdl}
 set divider_levels {top_i 0.05 top_in 0.05 top_q 0.05 top_qn 0.05
     swing_i 0.3 swing_in 0.3 swing_q 0.3 swing_qn 0.3
-    start 0 every_edge 0 stuck 0 glitch 0 divider_supply 5m supply_step 0 peak_at 1.5042u
+    start 0 every_edge 0 stuck 0 glitch 0 divider_supply 5m supply_step 0
     cka 2.3 cka_n 2.3 el 1.5 ckl 1.6 ckl_n 1.6 ed1 1.6 eh1 1.6 t1 0.8
     ed2 1.6 eh2 1.6 t2 0.8 fd1 0.6 fd2 0.6 td1 0.55 td2 0.55 tdl 0.6}
 foreach node $divider_nodes {
     dict set divider_levels ${node}_peak 0
 }
 
+# The stand-in's state is let go before each bench's clock starts (div2.sp
+# at 1.1 us, div2_edges.sp at 1.5 us), and its inner-node peaks sit in each
+# bench's 50 GHz burst or counting window.
+set divider_timing {
+    div2.sp {release 1.05u release_end 1.06u peak_at 1.1042u}
+    div2_edges.sp {release 1.4u release_end 1.41u peak_at 1.5042u}
+}
+
 proc divider_bench {name deck {changes {}} {cell div2_stub.sp} {ending {}}} {
     global cases stub settled levels divider_levels
+    global divider_timing
     set parameters {}
-    dict for {key value} [dict merge $levels $divider_levels $changes] {
+    set timing [dict get $divider_timing [file tail $deck]]
+    dict for {key value} [dict merge $levels $divider_levels $timing $changes] {
         lappend parameters $key=$value
     }
     set path [joined $name [list $stub [file join $cases buffer_stub.sp] [file join $cases $cell]]]
@@ -909,7 +919,7 @@ foreach {case drain} {10.26 fd1 10.27 fd2 10.28 td1 10.29 td2 10.30 tdl} {
 
 foreach {case about changes vce vds} {
     10.31 {during the ramp} {peak_at 0.5u ed2_peak 1.1 td1_peak 1.125} 1.5 1.4
-    10.32 {during the 50 GHz burst} {peak_at 1.5042u el_peak -0.65 tdl_peak 0.75} 1.45 1.35
+    10.32 {during the 50 GHz burst} {peak_at 1.1042u el_peak -0.65 tdl_peak 0.75} 1.45 1.35
 } {
     test benches-$case "peaks of 10 ps $about set vce_max_v and vds_max_v" -body {
         set figures [divider_bench div2_peak_$case $div2 $changes]

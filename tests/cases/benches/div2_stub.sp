@@ -4,8 +4,8 @@
 .subckt requal_div2_2 CK CK_N I I_N Q Q_N VBN VCC VEE
 
 * power-up state
-* Both states are held at {start} until 1.4 us, or through the whole run with stuck=1.
-Vhold HOLD VEE pwl(0 1 1.4u 1 1.41u {stuck})
+* Both states are held at {start} until {release}, or through the whole run with stuck=1.
+Vhold HOLD VEE pwl(0 1 {release} 1 {release_end} {stuck})
 
 * latches
 * The clock gate is written out in each latch rather than taken from a node, so
