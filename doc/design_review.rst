@@ -48,8 +48,8 @@ First review
        a node.
      - Now: buffer_swing and latch_swing at every corner, supply and
        temperature end, and the loop capacitances of the first latch
-       extraction in Row template, Template height; div2_swing, 264 mV to
-       316 mV on the extracted divider, whose outputs carry 8.0 fF to 8.4 fF
+       extraction in Row template, Template height; div2_swing, 266 mV to
+       319 mV on the extracted divider, whose outputs carry 8.0 fF to 8.4 fF
        (datasheet of requal_div2_2). Later: div2_rate.
    * - 4
      - One buffer on I and none on Q moves the phase of Q to 85 degrees.
