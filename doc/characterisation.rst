@@ -19,8 +19,17 @@ not from an ideal source. The cell under test has its own 0 V source in VCC,
 so its supply current is kept apart from the bias cell's.
 
 An input pair is driven by two straight ramps that switch together, from
-VCC − 0.3 V to VCC and back, and each output carries the table's load. Each
-edge is its own transient, started from the operating point of the state
+VCC − 0.3 V to VCC and back, and each output carries the table's load. The
+arcs therefore assume that both rails of an input switch together, which
+the rails of a latch or divider output do not. At 25 ps and 20 fF in
+lib/requal_tt.lib, requal_dlat_2 takes 7.69 ps from CK to Q rising and
+12.6 ps from CK_N to Q_N falling, so Q rises about 5 ps before Q_N falls.
+The next cell switches where the two rails cross, which lies between
+their arrivals, so one rail's arrival alone can be early or late by as much
+as the two differ. Constrain and time both rails of every pair, so that the
+timing brackets the real crossing.
+
+Each edge is its own transient, started from the operating point of the state
 before it. The pair's HBTs heat themselves (the model's thermal time
 constant is about 5 ns for Nx = 2), so a run that holds both edges gives the
 second edge the temperatures of the first state. In a trial of that kind the

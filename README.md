@@ -2,17 +2,17 @@
 
 REQUAL is a current-mode logic (CML) cell library for the IHP SG13G2 process, built around its npn13G2 SiGe HBTs. It rebuilds the clocking and reset of a 1-to-4 charge-sampling front end (a half-rate clock, quadrature quarter-rate clocks from a divide-by-2, four 25% reset pulses and switched emitter-follower reset switches) as row cells. Every cell sits on one template, 25.2 um high on a 0.48 um site, with VCC and VEE rails on Metal1 and the tail bias rail VBN on Metal3. The cells abut in rows and can be placed and routed by OpenROAD.
 
-The supply is 2.5 V (2.375 V to 2.625 V) with the substrate as VEE. Every signal pin swings 300 mV below VCC. The tail currents are mirrored from VBN, which the bias cell sets from a bandgap across an rppd resistor, so the swing follows resistor ratios and not the supply or the temperature.
+The supply is 2.5 V (2.375 V to 2.625 V) with the substrate as VEE. VCC must take at least 1 us to rise from 0 V to its final value, because the tails are protected only once requal_bias has brought VBN up. A faster ramp can put more than 1.32 V on a tail NMOS. Every signal pin swings 300 mV below VCC. The tail currents are mirrored from VBN, which the bias cell sets from a bandgap across an rppd resistor, so the swing follows resistor ratios and not the supply or the temperature.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| requal_bias | tail reference for the VBN rail | built; drawn checks and specification rows pass; in Liberty with its supply and no timing |
-| requal_buf_2 | CML buffer, 2 mA tail | built; drawn checks, specification rows, logic, Liberty and arcs pass, energy items open |
-| requal_dlat_2 | CML D-latch with its own clock followers, 2 mA tail | built; drawn checks, specification rows, logic, Liberty and arcs pass, energy items open; the stretch row latch_clk_q is missed at ss |
-| requal_div2_2 | CML divide-by-2, I at 0 and Q at 90 degrees, with a limiting clock stage | built; drawn checks, logic, the div2 and div2_edges rows pass; rate and phase (div2_fmax) not built yet; the fault without the limiting stage is a listed miss |
-| requal_fill_1, requal_fill_8 | rails and bias rail only | built; drawn checks pass |
+| requal_bias | tail reference for the VBN rail | Built. Drawn checks and specification rows pass. In Liberty with its supply and no timing. |
+| requal_buf_2 | CML buffer, 2 mA tail | Built. Drawn checks, specification rows, logic, Liberty and arcs pass, energy items open. |
+| requal_dlat_2 | CML D-latch with its own clock followers, 2 mA tail | Built. Drawn checks, specification rows, logic, Liberty and arcs pass, energy items open. The stretch row latch_clk_q is missed at ss. |
+| requal_div2_2 | CML divide-by-2, I at 0 and Q at 90 degrees, with a limiting clock stage | Built. Drawn checks, logic, Liberty, arcs and the div2 and div2_edges rows pass, energy items open. At ss it was seen not to divide a 50 GHz clock, so div2_rate and div2_phase_order are not met there. Their bench div2_fmax is not built yet. The fault without the limiting stage is a listed miss. |
+| requal_fill_1, requal_fill_8 | rails and bias rail only | Built. Drawn checks pass. |
 
 The other cells of the plan are listed, with what is missing, in the pending list (see below). Each cell has its schematic, layout script and Verilog model in cells/CELL/, its LEF in lef/ and its datasheet in doc/cells/. The Liberty files of the three corners are in lib/.
 
@@ -31,7 +31,7 @@ Two commands do everything on a fresh machine:
 
 A block of REQUAL cells is placed and routed like any standard-cell block, with a few rules that come from the bias rail and the rail currents. block/flow.tcl follows all of them and can serve as a start.
 
-- Read the kit's technology LEF, tech/requal_site.lef and lef/*.lef. Timing comes from lib/requal_tt.lib, requal_ss.lib and requal_ff.lib. The fill cells are not in Liberty, and requal_bias has no timing.
+- Read the kit's technology LEF, tech/requal_site.lef and lef/*.lef. Timing comes from lib/requal_tt.lib, requal_ss.lib and requal_ff.lib. The arcs assume that both rails of an input switch together, but the rails of a latch or divider output cross some ps apart, so one rail's arrival after such a cell can be early or late by several ps. Constrain and time both rails of every pair, because the real crossing lies between their arrivals. The fill cells are not in Liberty, and requal_bias has no timing.
 - Rows are on `requal_site` (0.48 by 25.2 um) and flip every other row, so that neighbouring rows share a VCC or a VEE rail. The core starts a whole multiple of 25.2 um from the die origin, in x and in y.
 - Every row holds exactly one requal_bias. Placing it at a fixed place at the start of each row is the simplest way.
 - VBN is local to its row and is never routed. The Metal3 bias rails join by abutment, fill cells included. After detailed placement, give each row its own VBN net, connect the VBN pin of every instance in the row to it, and mark the net special so that neither router takes it. Rows must never share a VBN net, because a difference in VEE between rows would move their tail currents.
